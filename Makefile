@@ -1,0 +1,34 @@
+# SHIM build and checks
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all logic dac check test signoff hot-supply clean
+
+all: dac
+
+logic: build/shim_logic.vvp
+
+build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s shim_logic_cosim -o $@ $^
+
+# run the whole DAC at the typical corner through the logic
+dac: logic
+	signoff sim signoff/shim.toml settling function --corner tt
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: logic
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: logic test signoff
+
+# linearity at 1.08 V and 105 C, slow and fast, held to the same DNL and INL limits
+hot-supply:
+	signoff sim signoff/shim.toml linearity --corner ss_cold --at temp=105 --samples 0 --out build/hot_supply_ss
+	signoff sim signoff/shim.toml linearity --corner ff_hot --at vdd=1.08 --samples 0 --out build/hot_supply_ff
+
+clean:
+	rm -rf build

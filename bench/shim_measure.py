@@ -1,0 +1,222 @@
+# SHIM bench measurements
+
+import math
+import os
+import sys
+from collections import namedtuple
+
+CODES = 256
+TOP_CODE = CODES - 1
+CODE_TOLERANCE = 1e-3
+STEP_THRESHOLD_LSB = 0.1
+MONOTONIC_DNL = -0.9
+
+Update = namedtuple("Update", "time code settled last_index")
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Table:
+    """Columns of one ngspice wrdata file, by header name or by position."""
+
+    def __init__(self, path, names, columns):
+        self.path = path
+        self.names = names
+        self.columns = columns
+
+    def __getitem__(self, name):
+        if name not in self.names:
+            raise MeasureError(f"{self.path}: no column {name!r} (has {' '.join(self.names)})")
+        return self.columns[self.names.index(name)]
+
+
+def read_wrdata(path):
+    """Read a file written with wr_singlescale and wr_vecnames set."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    columns = [[] for _ in names]
+
+    # parse rows, refusing anything short, long or non-finite
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: row {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: row {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}: row {number} holds NaN or inf")
+        for column, value in zip(columns, values):
+            column.append(value)
+
+    return Table(path, names, columns)
+
+
+def linearity(codes, volts):
+    """End-point DNL and INL of a full 0..255 transfer curve, in LSB.
+
+    dnl[0] is 0 because code 0 has no step below it. The extremes are
+    taken over codes 1..255 for DNL and 0..255 for INL.
+    """
+    if len(codes) != CODES or len(volts) != CODES:
+        raise MeasureError(f"expected {CODES} codes, got {len(codes)} codes and {len(volts)} outputs")
+    for expected, code in enumerate(codes):
+        if abs(code - round(code)) > CODE_TOLERANCE or round(code) != expected:
+            raise MeasureError(f"code {code:g} found where code {expected} belongs")
+
+    span = volts[TOP_CODE] - volts[0]
+    if span <= 0:
+        raise MeasureError(f"span is not positive ({span:g} V)")
+    lsb = span / TOP_CODE
+
+    dnl = [0.0] + [(volts[k] - volts[k - 1]) / lsb - 1 for k in range(1, CODES)]
+    inl = [(volts[k] - volts[0]) / lsb - k for k in range(CODES)]
+    dnl_min = min(dnl[1:])
+
+    return {
+        "lsb": lsb,
+        "span": span,
+        "dnl": dnl,
+        "inl": inl,
+        "dnl_min": dnl_min,
+        "dnl_abs": max(abs(value) for value in dnl[1:]),
+        "inl_abs": max(abs(value) for value in inl),
+        "monotonic": 1 if dnl_min > MONOTONIC_DNL else 0,
+    }
+
+
+def decode_updates(time, vout, clk, bits, start=None):
+    """List the register updates of a transient, one per rising clock edge.
+
+    bits runs from code7 down to code0. The code is read at the last sample
+    before each edge and the settled output at the last sample before the
+    next edge (or at the end of the record).
+    """
+    threshold = (min(clk) + max(clk)) / 2
+
+    # find rising edges
+    edges = []
+    for i in range(1, len(time)):
+        if clk[i - 1] < threshold <= clk[i]:
+            fraction = (threshold - clk[i - 1]) / (clk[i] - clk[i - 1])
+            edge_time = time[i - 1] + fraction * (time[i] - time[i - 1])
+            if start is None or edge_time >= start:
+                edges.append((edge_time, i))
+
+    # read code and settled output per edge
+    updates = []
+    for n, (edge_time, i) in enumerate(edges):
+        code = 0
+        for bit in bits:
+            code = 2 * code + (1 if bit[i - 1] > threshold else 0)
+        last = edges[n + 1][1] - 1 if n + 1 < len(edges) else len(time) - 1
+        updates.append(Update(edge_time, code, vout[last], last))
+    return updates
+
+
+def step_verdicts(codes, settled, lsb):
+    """Judge each update after the first against the way its code moved.
+
+    Returns the number of wrong steps and one (from, to, move_lsb, right)
+    tuple per step.
+    """
+    details = []
+    for k in range(1, len(codes)):
+        change = codes[k] - codes[k - 1]
+        move = (settled[k] - settled[k - 1]) / lsb
+        if change > 0:
+            right = move >= STEP_THRESHOLD_LSB
+        elif change < 0:
+            right = move <= -STEP_THRESHOLD_LSB
+        else:
+            right = abs(move) < STEP_THRESHOLD_LSB
+        details.append((codes[k - 1], codes[k], move, right))
+    wrong = sum(1 for detail in details if not detail[3])
+    return wrong, details
+
+
+def settle_time(t, v, t_start, final, band):
+    """Time from t_start until v enters final +/- band for the last time."""
+    if not t or not t[0] <= t_start <= t[-1]:
+        raise MeasureError(f"start time {t_start:g} s lies outside the record")
+    if abs(v[-1] - final) > band:
+        raise MeasureError(f"record ends {v[-1] - final:+g} V from the final value, outside +/-{band:g} V")
+
+    # find the last sample outside the band
+    outside = [i for i in range(len(v)) if abs(v[i] - final) > band]
+    if not outside:
+        return 0.0
+    j = outside[-1]
+
+    # interpolate the entry on the band edge
+    edge = final + band if v[j] > final else final - band
+    entry = t[j] + (edge - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+    return max(0.0, entry - t_start)
+
+
+def loop_figures(freq, re, im):
+    """DC gain (dB), unity-gain frequency (Hz) and phase margin (deg).
+
+    A stable negative-feedback loop is expected as L = +A0 at low frequency.
+    """
+    if any(f <= 0 for f in freq) or any(b <= a for a, b in zip(freq, freq[1:])):
+        raise MeasureError("frequencies must be positive and rising")
+    magnitude = [math.hypot(x, y) for x, y in zip(re, im)]
+    if magnitude[0] < 1:
+        raise MeasureError(f"low-frequency loop gain {magnitude[0]:g} is below 1")
+
+    # refuse an inverted loop, because its margin would read 180 deg off
+    if re[0] <= 0:
+        raise MeasureError("loop gain is not positive at low frequency (check the sign convention)")
+
+    # unwrap phase
+    phase = []
+    for x, y in zip(re, im):
+        angle = math.degrees(math.atan2(y, x))
+        if phase:
+            angle += 360 * round((phase[-1] - angle) / 360)
+        phase.append(angle)
+
+    # interpolate unity crossing on log axes
+    for k in range(1, len(freq)):
+        if magnitude[k - 1] >= 1 > magnitude[k]:
+            high, low = math.log(magnitude[k - 1]), math.log(magnitude[k])
+            fraction = high / (high - low)
+            log_f = math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1]))
+            crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+            return {
+                "dc_gain_db": 20 * math.log10(magnitude[0]),
+                "unity_hz": math.exp(log_f),
+                "phase_margin": 180 + crossing_phase,
+            }
+    raise MeasureError("loop gain magnitude never falls through 1")
+
+
+def run_file(name):
+    """Path of a file in the bench run folder."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def report(compute):
+    """Print the figures of compute(), or a message and exit 1 on failure."""
+    program = os.path.basename(sys.argv[0])
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}")

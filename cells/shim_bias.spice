@@ -1,0 +1,36 @@
+* SHIM bias generator
+.subckt shim_bias vdd vss iref vbn vbc vbamp vref vdrv
+
+* reference diode: 10 units of the array's unit device take iref at the unit density
+xref iref iref vss vss sg13_lv_nmos w=4u l=2u m=10
+
+* gate line to the array through 10 kohm, which with the array's gates filters the pin
+xrn iref vbn vss rppd w=0.5u l=20u
+
+* PMOS mirror, 5 uA a branch
+xmir pbias iref vss vss sg13_lv_nmos w=4u l=2u m=5
+xpd pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
+
+* cascode gate: replica cascode at the unit density on 35 kohm, so every unit drain sits near 0.18 V
+xpc vbc pbias vdd vdd sg13_lv_pmos w=4u l=2u
+xcr vbc vbc sc vss sg13_lv_nmos w=2u l=1u m=5
+xrc sc vss vss rppd w=0.5u l=54u
+
+* amplifier bias: 5 uA into the device that the amplifier's tail and sink copy
+xpa vbamp pbias vdd vdd sg13_lv_pmos w=4u l=2u
+xna vbamp vbamp vss vss sg13_lv_nmos w=2u l=2u
+
+* vref: long diode near its zero-temperature-coefficient density
+xpr vref pbias vdd vdd sg13_lv_pmos w=4u l=2u m=2
+xnr vref vref vss vss sg13_lv_nmos w=2.6u l=4u
+
+* vdrv: on-switch replica at the unit density, on a diode of lower density than vref's,
+* so the array's switch sources sit below vref by the difference of the two
+xps vdrv pbias vdd vdd sg13_lv_pmos w=4u l=2u m=3
+xsr vdrv vdrv vq vss sg13_lv_nmos w=1u l=1u m=15
+xnq vq vq vss vss sg13_lv_nmos w=10u l=4u
+
+* bypass
+xcvr vref vss cap_cmim w=20u l=20u
+xcvd vdrv vss cap_cmim w=40u l=40u
+.ends shim_bias
