@@ -3,11 +3,15 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all logic dac check test signoff hot-supply clean
+.PHONY: all logic dac check test signoff hot-supply reltol-check clean
 
 all: dac
 
 logic: build/shim_logic.vvp
+
+# bench stimulus, generated and committed
+bench/settling_codes.inc bench/function_codes.inc bench/linearity_staircase.inc: bench/make_codes.py
+	$(PYTHON) bench/make_codes.py
 
 build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
 	mkdir -p build
@@ -29,6 +33,10 @@ check: logic test signoff
 hot-supply:
 	signoff sim signoff/shim.toml linearity --corner ss_cold --at temp=105 --samples 0 --out build/hot_supply_ss
 	signoff sim signoff/shim.toml linearity --corner ff_hot --at vdd=1.08 --samples 0 --out build/hot_supply_ff
+
+# settling at tt with a tenth of the sign-off reltol
+reltol-check: logic
+	signoff sim bench/reltol.toml settling --corner tt --out build/reltol_check
 
 clean:
 	rm -rf build

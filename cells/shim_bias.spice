@@ -1,8 +1,11 @@
 * SHIM bias generator
 .subckt shim_bias vdd vss iref vbn vbc vbamp vref vdrv
 
-* reference diode: 10 units of the array's unit device take iref at the unit density
-xref iref iref vss vss sg13_lv_nmos w=4u l=2u m=10
+* reference: 10 units and 10 cascodes of the array's devices take iref at the unit density
+* The pin drives the unit gates and the cascode holds the reference drain where the array's
+* unit drains sit, so the mirror ratio holds at every corner.
+xrefc iref vbc sref vss sg13_lv_nmos w=2u l=1u m=10
+xref sref iref vss vss sg13_lv_nmos w=4u l=2u m=10
 
 * gate line to the array through 10 kohm, which with the array's gates filters the pin
 xrn iref vbn vss rppd w=0.5u l=20u

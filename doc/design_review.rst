@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan of SHIM was reviewed before design work by readers who had no part in it, working
+cases by hand from the specification, the plan and the kit's model files. Each finding below is
+a case that broke the plan, with the fix taken and the run that now covers it. Findings 11 to 13
+come from a second reading of the plan, and findings 14 to 18 were met while the first circuit
+was built. No limit of the specification was eased for any of them.
+
+Runs are named by their command. Unless a row says otherwise, they are schematic runs of
+``signoff run signoff/shim.toml`` or ``signoff sim signoff/shim.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The whole loop sat inside the amplifier cell, so no deck could break it and the loop
+       bench would have measured something else.
+     - serious
+     - ``shim_amp`` has separate ports vn and vg. ``shim_core`` brings both out and ``shim_dac``
+       joins them.
+     - The loop bench breaks the loop between vg and vn by double injection at codes 0, 128 and
+       255, at every corner. Its low-frequency loop gain (74 to 77 dB) is the amplifier's
+       open-loop gain.
+   * - 2
+     - With the dump into vdd the output stage current changed with the code, and the vg error
+       moved by 0.3 to 0.9 LSB over the range.
+     - serious
+     - Every unselected cell dumps into vout, so the output stage carries 255 uA plus its sink
+       at every code.
+     - Linearity at every corner. The INL at ff_hot is in the results table of the README.
+       The model bench waits for the model.
+   * - 3
+     - vref as a copy of iref through rppd left the array stack short of headroom at ff_hot.
+     - serious
+     - vref comes from a long diode biased near its zero-temperature-coefficient current, and
+       the switch sources sit below it by the difference of two diodes (finding 18).
+     - The linearity bench prints Vds - Vdsat of a unit, its cascode and its switch at codes 0
+       and 255 at every corner.
+   * - 4
+     - A minimum-length switch needed vdrv within 60 mV of a 1.08 V supply at ss_cold.
+     - serious
+     - Switches are 1 um long. vdrv comes from an on-switch replica and is printed with its
+       distance below vdd.
+     - The linearity bench prints vdrv and vdd - vdrv at every corner.
+   * - 5
+     - 256 operating points with alterparam and reset would take minutes a run, and the
+       40-sample row would not fit in CI.
+     - serious
+     - No alterparam loop. The sweep is a transient staircase instead of a .dc sweep (finding
+       17). Faults aim at nominal rows.
+     - Bench times measured and recorded in the README.
+   * - 6
+     - A select stuck at 0 gives a dead step that a count of reversals passes.
+     - serious
+     - A step is right only when it moves at least 0.1 LSB the way the code moved, and a held
+       code must move less than 0.1 LSB.
+     - The function bench counts steps this way. The measurement tests include a dead step
+       and a held code that moved 0.3 LSB. The logic fault waits for the logic bench.
+   * - 7
+     - ngspice's default reltol allows 0.66 mV on vout, about the whole 0.5 LSB band.
+     - minor
+     - ``method=gear reltol=1e-4`` for every run in ``signoff/shim.toml``.
+     - Settling at tt with reltol 1e-4 and 1e-5 (see the README).
+   * - 8
+     - A second pole at 2.5 GBW and the Rf pole at 10 GBW left about 57 degrees at ff_hot.
+     - minor
+     - Second pole at 4 GBW or more, with the output stage at about 305 uA at every code.
+     - Loop bench at ff_hot, codes 0, 128 and 255.
+   * - 9
+     - A fixed LSB is 8 to 10% off at the slow and fast corners.
+     - minor
+     - Every bench takes its LSB from its own codes 0 and 255.
+     - The measurement tests, and every bench that prints lsb_mv.
+   * - 10
+     - A signed model error with a lone maximum would hide a large negative error.
+     - minor
+     - The model figure is the largest magnitude over the ramp.
+     - Waits for the model.
+   * - 11
+     - At 1.08 V and 105 C, which the specification allows, vref rises with temperature and the
+       output PMOS runs out of room at code 255. No corner covers it.
+     - serious
+     - vref is held nearly flat with temperature (finding 18) and Rf is 1.0 kohm, so the span
+       at the slow corner is 279 mV instead of 333 mV.
+     - ``make hot-supply`` runs the linearity bench at 1.08 V and 105 C, slow and fast, and
+       prints the headroom there. Its result is recorded in the README.
+   * - 12
+     - With a plain five-transistor first stage the open-loop gain is 28 to 32 dB, and vg moves
+       by 0.15 to 0.66 mV over the codes.
+     - serious
+     - NMOS cascodes on the input pair, with their gate from a replica, give 74 to 77 dB.
+     - Loop bench (loop_gain_db) at every corner.
+   * - 13
+     - A tail taken straight from vbamp sits 7 mV from triode at ss_cold with vref at 0.48 V.
+     - minor
+     - The tails mirror a local diode five times wider, fed from one vbamp unit.
+     - Amplifier block runs at ss_cold (not kept as a bench).
+   * - 14
+     - The first bias cell left the vbn port unconnected.
+     - serious
+     - See the note on the reference gate.
+     - Every bench.
+   * - 15
+     - The first driver crossed low, so both switches of a cell were off at mid-supply.
+     - serious
+     - See the note on the driver crossing.
+     - Settling and function at every corner.
+   * - 16
+     - A diode-connected reference left the unit current 13% low at ss_cold and the span at
+       242 mV.
+     - serious
+     - See the note on the reference mirror ratio.
+     - Span at ss_cold.
+   * - 17
+     - A .dc sweep through the drivers inside the loop fell back to gmin stepping at most code
+       changes.
+     - serious
+     - See the note on the DC sweep.
+     - Linearity at every corner and the 40-sample row.
+   * - 18
+     - The stack of unit, cascode and switch saturation voltages reaches 0.47 V at 105 C, while
+       the output needs vref below about 0.60 V at 1.08 V and 105 C.
+     - serious
+     - vref is a 2.6/4 um NMOS diode at 10 uA, near its zero-temperature-coefficient point, and
+       lies between 0.53 and 0.60 V at every corner. The switch sources sit on a wider diode at
+       15 uA, 0.13 to 0.19 V below vref.
+     - Headroom lines of the linearity bench at every corner and in ``make hot-supply``.
