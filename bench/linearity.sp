@@ -67,7 +67,9 @@ let output_255 = 1000*(@n.xdut.xcore.xamp.xout.nsg13_lv_pmos[vds] - @n.xdut.xcor
 echo "unit_margin_255_mv = $&unit_255"
 echo "cascode_margin_255_mv = $&cascode_255"
 echo "switch_margin_255_mv = $&switch_255"
+let stack_255 = unit_255 + cascode_255 + switch_255
 echo "output_margin_255_mv = $&output_255"
+echo "stack_margin_255_mv = $&stack_255"
 linearize v(vout)
 let steps = v(vout)
 let settled = vector(256)

@@ -89,8 +89,10 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
      - serious
      - vref is held nearly flat with temperature (finding 18) and Rf is 1.0 kohm, so the span
        at the slow corner is 279 mV instead of 333 mV.
-     - ``make hot-supply`` runs the linearity bench at 1.08 V and 105 C, slow and fast, and
-       prints the headroom there. Its result is recorded in the README.
+     - Rows ``dnl_hot_supply``, ``inl_hot_supply``, ``array_window_hot_supply`` and
+       ``output_window_hot_supply`` of ``signoff/shim.toml``, also run by ``make hot-supply``.
+       DNL, INL and the array window are met. The output window is 15.8 mV on slow devices and
+       stays pending (see the note on the output window at 1.08 V and 105 C).
    * - 12
      - With a plain five-transistor first stage the open-loop gain is 28 to 32 dB, and vg moves
        by 0.15 to 0.66 mV over the codes.

@@ -14,6 +14,9 @@ point in 4 seconds. It also converged with the loop closed when the selects cros
 thresholds in steps of 5 mV or less (100 points a code), which took 2 minutes at tt but still
 fell back to gmin stepping dozens of times at ss_cold and ff_hot.
 
+These figures come from runs of the earlier .dc deck and of scratch variants of it, none of
+which is kept in the project.
+
 Fix: the bench now applies the codes as a staircase in a transient, each code held for 1 us, and
 takes the output at the end of each microsecond. At tt its DNL and INL agree with the
 converged .dc sweep within 3e-4 LSB, and a run takes about 85 s at every corner.

@@ -15,5 +15,6 @@ the edges and does not move the static crossing.
 Fix: the output switch is now driven through a low-threshold inverter and the dump switch through
 a high-threshold one, so the output switch turns on at about 0.51 V and the dump switch turns
 off at about 0.65 V at tt (0.52 and 0.54 V at ss_cold, 0.48 and 0.80 V at ff_hot, from a DC
-sweep of one driver on each corner's vdrv). Both switches are on between the two. The pull-downs
-on vdrv stay weak so that the crossing is high in transit too.
+sweep of one driver on each corner's vdrv, a scratch deck not kept in the project). Both
+switches are on between the two. The pull-downs on vdrv stay weak so that the crossing is high
+in transit too.

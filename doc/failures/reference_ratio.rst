@@ -11,6 +11,7 @@ current for 0.1 V less drain voltage.
 
 Fix: iref now enters through a cascode replica biased from vbc, and the pin drives the unit
 gates. The reference unit's drain then sits where the array's do, and the unit current is
-1.006, 1.000 and 1.067 uA at tt, ss_cold and ff_hot (operating point of the bias and array).
+1.006, 1.000 and 1.067 uA at tt, ss_cold and ff_hot (operating point of the bias and array with
+an ideal amplifier, a scratch deck not kept in the project).
 At ff_hot the replica cascode runs out of drain voltage (the pin is only 0.15 V there), so 7%
 remains, which moves the span but no linearity figure.

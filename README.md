@@ -48,6 +48,8 @@ fixed-seed samples of the kit's mismatch models.
 | Power-up to 0.5 LSB (us) | at most 20 | 5.22 | 5.26 | 5.21 | met |
 | Supply current (mA) | at most 0.9 | 0.436 | | | met |
 | Wrong steps through the logic | 0 | 0 | 0 | 0 | met |
+| Array window, stack margin at code 255 (mV) | at least 50 (design) | 178 | 262 | 96 | met |
+| Output window, output PMOS margin at code 255 (mV) | at least 50 (design) | 248 | 121 | 339 | met |
 | Model agreement, model search, logic bench, reset test, flow slack and violations | | | | | not built, pending |
 
 The stretch rows (DNL 0.25 LSB, INL 0.5 LSB) are met on nominal devices by the same figures.
@@ -68,6 +70,21 @@ The same run printed, for the first unary cell, these margins above saturation
 | Switch margin | 22 | 35 | 17 |
 | Output PMOS margin at code 255 | 248 | 121 | 339 |
 | LSB | 1.010 | 1.093 | 0.980 |
+
+The specification allows 1.08 V at 105 C, which none of its corners combines. The design's
+own rows hold the linearity bench there on slow and fast devices (`make hot-supply`, schematic,
+2026-12-19):
+
+| Figure | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | Limit |
+|---|---|---|---|
+| DNL magnitude (LSB) | 0.0010 | 0.0003 | at most 0.5 |
+| INL magnitude (LSB) | 0.013 | 0.003 | at most 1 |
+| Array window (mV) | 142 | 76 | at least 50 |
+| Output window (mV) | 15.8 | 120 | at least 50, not met |
+| vref (mV) | 605 | 541 | |
+
+The output window on slow devices is not met and stands in `signoff/pending`, with its analysis
+in the design note on the output window at 1.08 V and 105 C.
 
 The amplifier's loop gain at low frequency is 76.7, 73.9 and 76.0 dB and its unity-gain
 frequency 7.4, 6.8 and 7.9 MHz at tt, ss_cold and ff_hot (loop bench, worst of codes 0, 128 and
