@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all logic dac check test signoff hot-supply reltol-check clean
+.PHONY: all logic dac check test signoff hot-supply reltol-check plots clean
 
 all: dac
 
@@ -37,6 +37,10 @@ hot-supply:
 # settling at tt with a tenth of the sign-off reltol
 reltol-check: logic
 	signoff sim bench/reltol.toml settling --corner tt --out build/reltol_check
+
+# datasheet plots from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

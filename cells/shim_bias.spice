@@ -10,7 +10,7 @@ xref sref iref vss vss sg13_lv_nmos w=4u l=2u m=10
 * gate line to the array through 10 kohm, which with the array's gates filters the pin
 xrn iref vbn vss rppd w=0.5u l=20u
 
-* PMOS mirror, 5 uA a branch
+* PMOS mirror, 5 uA a device
 xmir pbias iref vss vss sg13_lv_nmos w=4u l=2u m=5
 xpd pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
 
@@ -34,6 +34,8 @@ xsr vdrv vdrv vq vss sg13_lv_nmos w=1u l=1u m=15
 xnq vq vq vss vss sg13_lv_nmos w=10u l=4u
 
 * bypass
+* vref: 0.6 pF beside the amplifier's input
+* vdrv: 2.4 pF, so a carry that charges 31 unit switch gates moves it by tens of mV, not hundreds
 xcvr vref vss cap_cmim w=20u l=20u
 xcvd vdrv vss cap_cmim w=40u l=40u
 .ends shim_bias

@@ -90,6 +90,20 @@ The amplifier's loop gain at low frequency is 76.7, 73.9 and 76.0 dB and its uni
 frequency 7.4, 6.8 and 7.9 MHz at tt, ss_cold and ff_hot (loop bench, worst of codes 0, 128 and
 255).
 
+![DNL and INL of 40 Monte Carlo samples](doc/linearity_monte_carlo.png)
+
+DNL and INL of the 40 Monte Carlo samples at ss_cold, schematic, from the same run. The red line
+is the specification's -0.9 LSB.
+
+![The 127 to 128 update at each corner](doc/settling.png)
+
+The 127 to 128 update through the logic at each corner, schematic, from the same run, in LSB
+from the settled output. The grey band is the 0.5 LSB of the settling row. The carry kicks the
+output to about 1.4 LSB above its final value and then to about 0.75 LSB below its starting
+level, within 20 ns of the edge, before the loop settles it. The search reads settled outputs only, once a microsecond.
+
+`make plots` redraws both from the last `signoff run` with `doc/plots.py` (it needs matplotlib).
+
 ## Using it
 
 You need the `signoff` command, which is the project's sign-off. Only a run whose last line is
@@ -119,9 +133,9 @@ Measured on this machine (8 cores), one ngspice thread a run, with `signoff sim`
 | supply | 4 us transient | 4 s |
 | startup | three operating points and a 20 us transient | 7 s |
 
-`signoff run signoff/shim.toml` took 10 min 8 s of wall time and 72 min of CPU time, most of it
-the 40 Monte Carlo runs of the linearity bench. The planted fault reruns the function bench at
-three corners in 42 s.
+`.ci/run` in a fresh clone took 10 min 24 s of wall time and 75 min of CPU time, almost all of
+it in `signoff run signoff/shim.toml`, and most of that in the 40 Monte Carlo runs of the
+linearity bench. The planted fault reruns the function bench at three corners in 47 s.
 
 ## Layout of the project
 
