@@ -201,6 +201,22 @@ def loop_figures(freq, re, im):
     raise MeasureError("loop gain magnitude never falls through 1")
 
 
+def window_average(t, v, start, stop):
+    """Time average of v over start..stop, trapezoidal on the samples inside."""
+    if not t or start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s does not lie inside the record")
+    area = 0.0
+    for k in range(1, len(t)):
+        low, high = max(t[k - 1], start), min(t[k], stop)
+        if high <= low:
+            continue
+        slope = (v[k] - v[k - 1]) / (t[k] - t[k - 1])
+        at_low = v[k - 1] + slope * (low - t[k - 1])
+        at_high = v[k - 1] + slope * (high - t[k - 1])
+        area += (at_low + at_high) / 2 * (high - low)
+    return area / (stop - start)
+
+
 def run_file(name):
     """Path of a file in the bench run folder."""
     folder = os.environ.get("SIGNOFF_DIR")

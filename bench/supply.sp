@@ -55,17 +55,10 @@ xdut vdd 0 iref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 v
 cload vout 0 10p
 
 .control
+save v(vout) i(vdd)
 tran 1n 4u 0 10n
-meas tran idd_0 avg i(vdd) from=1u to=2u
-meas tran idd_255 avg i(vdd) from=3u to=4u
-let idd_0_ma = -1000*idd_0
-let idd_255_ma = -1000*idd_255
-let worst = idd_0_ma
-if idd_255_ma > idd_0_ma
-  let worst = idd_255_ma
-end
-echo "idd_0_ma = $&idd_0_ma"
-echo "idd_255_ma = $&idd_255_ma"
-echo "idd_ma = $&worst"
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat i(vdd)
 .endc
 .end

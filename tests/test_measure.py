@@ -396,12 +396,49 @@ def test_post_startup_levels_out_of_order(tmp_path):
     assert_failed(run_post("post_startup.py", tmp_path, "up.dat", "--levels", "levels.dat"))
 
 
+# post_supply
+def supply_record(level0, level255):
+    time = [k * 1e-8 for k in range(401)]
+    current = [-(level0 if t < 2.5e-6 else level255) for t in time]
+    return time, current
+
+
+@pytest.mark.parametrize("levels", [(0.4e-3, 0.5e-3), (0.5e-3, 0.4e-3)])
+def test_post_supply_worst_of_codes(tmp_path, levels):
+    write_wrdata(tmp_path / "supply.dat", ["time", "i(vdd)"], supply_record(*levels))
+    figures = figures_of(run_post("post_supply.py", tmp_path, "supply.dat"))
+    assert figures == pytest.approx({"idd_0_ma": levels[0] * 1e3, "idd_255_ma": levels[1] * 1e3, "idd_ma": 0.5},
+                                    rel=1e-6)
+
+
+def test_post_supply_windows(tmp_path):
+    time = [k * 1e-8 for k in range(401)]
+    current = [-1e-3 * t / 4e-6 for t in time]
+    write_wrdata(tmp_path / "supply.dat", ["time", "i(vdd)"], [time, current])
+    figures = figures_of(run_post("post_supply.py", tmp_path, "supply.dat"))
+    assert figures["idd_0_ma"] == pytest.approx(0.375, rel=1e-6)
+    assert figures["idd_255_ma"] == pytest.approx(0.875, rel=1e-6)
+
+
+def test_post_supply_refuses_a_sink(tmp_path):
+    time, current = supply_record(0.4e-3, 0.5e-3)
+    write_wrdata(tmp_path / "supply.dat", ["time", "i(vdd)"], [time, [-value for value in current]])
+    assert_failed(run_post("post_supply.py", tmp_path, "supply.dat"))
+
+
+def test_post_supply_refuses_a_short_record(tmp_path):
+    time, current = supply_record(0.4e-3, 0.5e-3)
+    write_wrdata(tmp_path / "supply.dat", ["time", "i(vdd)"], [time[:300], current[:300]])
+    assert_failed(run_post("post_supply.py", tmp_path, "supply.dat"))
+
+
 # failures of every post script
 POSTS = {
     "post_linearity.py": [],
     "post_steps.py": [],
     "post_loop.py": [],
     "post_startup.py": ["--levels", "levels.dat"],
+    "post_supply.py": [],
 }
 
 
