@@ -76,6 +76,7 @@ vinj vg vn dc 0 ac 1
 iinj 0 vg dc 0 ac 0
 
 .control
+.include bench/loop_gain.ctl
 * code 0
 alter vst1 dc = 0
 alter vst2 dc = 0
@@ -106,7 +107,7 @@ let vx1 = ac1.v(vg)
 let ix1 = ac1.i(vinj)
 let vx2 = v(vg)
 let ix2 = i(vinj)
-let gain = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+let gain = loop_gain(vx1, ix1, vx2, ix2)
 wrdata loop_0.dat gain
 
 * code 128
@@ -139,7 +140,7 @@ let vx1 = ac3.v(vg)
 let ix1 = ac3.i(vinj)
 let vx2 = v(vg)
 let ix2 = i(vinj)
-let gain = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+let gain = loop_gain(vx1, ix1, vx2, ix2)
 wrdata loop_128.dat gain
 
 * code 255
@@ -172,7 +173,7 @@ let vx1 = ac5.v(vg)
 let ix1 = ac5.i(vinj)
 let vx2 = v(vg)
 let ix2 = i(vinj)
-let gain = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+let gain = loop_gain(vx1, ix1, vx2, ix2)
 wrdata loop_255.dat gain
 
 .endc
