@@ -14,7 +14,7 @@ xrn iref vbn vss rppd w=0.5u l=20u
 xmir pbias iref vss vss sg13_lv_nmos w=4u l=2u m=5
 xpd pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
 
-* cascode gate: replica cascode at the unit density on 35 kohm, so every unit drain sits near 0.18 V
+* cascode gate: replica cascode at the unit density on about 37 kohm, so every unit drain sits near 0.18 V
 xpc vbc pbias vdd vdd sg13_lv_pmos w=4u l=2u
 xcr vbc vbc sc vss sg13_lv_nmos w=2u l=1u m=5
 xrc sc vss vss rppd w=0.5u l=54u
@@ -35,7 +35,7 @@ xnq vq vq vss vss sg13_lv_nmos w=10u l=4u
 
 * bypass
 * vref: 0.6 pF beside the amplifier's input
-* vdrv: 2.4 pF, so a carry that charges 31 unit switch gates moves it by tens of mV, not hundreds
+* vdrv: 2.4 pF holds the drivers' supply through a carry, when up to 31 unit switch gates charge at once
 xcvr vref vss cap_cmim w=20u l=20u
 xcvd vdrv vss cap_cmim w=40u l=40u
 .ends shim_bias

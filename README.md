@@ -114,7 +114,7 @@ ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and runs the whole DAC at tt through it (settling and function benches) |
-| `make check` | what CI runs: builds, runs the measurement tests and `signoff run` on each configuration in `signoff/` |
+| `make check` | what CI runs: builds, runs the tests of the measurement code and `signoff run` on each configuration in `signoff/` |
 | `make hot-supply` | linearity at 1.08 V and 105 C, slow and fast process |
 | `make reltol-check` | settling at tt with reltol 1e-5 instead of 1e-4 |
 
