@@ -133,8 +133,8 @@ Measured on this machine (8 cores), one ngspice thread a run, with `signoff sim`
 | supply | 4 us transient | 4 s |
 | startup | three operating points and a 20 us transient | 7 s |
 
-`.ci/run` in a fresh clone took 10 min 24 s and 14 min 39 s of wall time in two runs on the
-same commit of the circuit (75 and 106 min of CPU time), almost all of it in `signoff run
+`.ci/run` in a fresh clone took 10 min 24 s and 14 min 39 s of wall time in two runs of the
+same circuit (75 and 106 min of CPU time), almost all of it in `signoff run
 signoff/shim.toml`, and most of that in the 40 Monte Carlo runs of the linearity bench. The
 planted fault reruns the function bench at three corners in 47 to 61 s.
 
