@@ -10,7 +10,9 @@ all: dac
 logic: build/shim_logic.vvp
 
 # bench stimulus, generated and committed
-bench/settling_codes.inc bench/function_codes.inc bench/linearity_staircase.inc: bench/make_codes.py
+STIMULUS := bench/settling_codes.inc bench/function_codes.inc bench/linearity_staircase.inc
+
+$(STIMULUS) &: bench/make_codes.py
 	$(PYTHON) bench/make_codes.py
 
 build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
@@ -18,24 +20,24 @@ build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
 	iverilog -g2012 -Wall -s shim_logic_cosim -o $@ $^
 
 # run the whole DAC at the typical corner through the logic
-dac: logic
+dac: logic $(STIMULUS)
 	signoff sim signoff/shim.toml settling function --corner tt
 
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic
+signoff: logic $(STIMULUS)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: logic test signoff
 
 # linearity at 1.08 V and 105 C, slow and fast, held to the same DNL and INL limits
-hot-supply:
+hot-supply: $(STIMULUS)
 	signoff sim signoff/shim.toml linearity --corner ss_cold --at temp=105 --samples 0 --out build/hot_supply_ss
 	signoff sim signoff/shim.toml linearity --corner ff_hot --at vdd=1.08 --samples 0 --out build/hot_supply_ff
 
 # settling at tt with a tenth of the sign-off reltol
-reltol-check: logic
+reltol-check: logic $(STIMULUS)
 	signoff sim bench/reltol.toml settling --corner tt --out build/reltol_check
 
 # datasheet plots from the last signoff run (needs matplotlib)

@@ -16,15 +16,18 @@ PERIOD_US = 1.0
 EDGE_NS = 1.0
 
 
-def bit_source(codes, bit):
-    points = [(0.0, (codes[0] >> bit) & 1)]
-    for index in range(1, len(codes)):
-        level = (codes[index] >> bit) & 1
-        if level != points[-1][1]:
+def pwl(levels):
+    """PWL points of a 0/1 level held one period each, with an edge at each change."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != points[-1][1]:
             start = index * PERIOD_US * 1e3
-            points.append((start, points[-1][1]))
-            points.append((start + EDGE_NS, level))
-    text = " ".join(f"{t:g}n {{vdd*{level}}}" for t, level in points)
+            points += [(start, points[-1][1]), (start + EDGE_NS, levels[index])]
+    return [f"{t:g}n {{vdd*{level}}}" for t, level in points]
+
+
+def bit_source(codes, bit):
+    text = " ".join(pwl([(code >> bit) & 1 for code in codes]))
     return f"vcode{bit} code{bit}s 0 pwl({text})"
 
 
@@ -51,13 +54,7 @@ def write_staircase():
              "* code n is applied at n us, with 1 ns edges"]
     for select in range(1, 20):
         name = f"t{select}" if select <= 15 else f"b{select - 16}"
-        points = [(0.0, select_level(select, 0))]
-        for code in range(1, 256):
-            level = select_level(select, code)
-            if level != points[-1][1]:
-                start = code * 1000.0
-                points += [(start, points[-1][1]), (start + EDGE_NS, level)]
-        text = [f"{t:g}n {{vdd*{level}}}" for t, level in points]
+        text = pwl([select_level(select, code) for code in range(256)])
         lines.append(f"v{name} {name}d 0 pwl(")
         for index in range(0, len(text), 8):
             lines.append("+ " + " ".join(text[index:index + 8]))
