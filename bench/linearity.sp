@@ -42,34 +42,21 @@ xdut vdd 0 iref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 v
 cload vout 0 10p
 
 .control
-* headroom of the first unary cell with its dump switch on, at code 0
+* bias levels and saturation margins at code 0
 op
-let unit_0 = 1000*(@n.xdut.xcore.xarray.xu8.nsg13_lv_nmos[vds] - @n.xdut.xcore.xarray.xu8.nsg13_lv_nmos[vdss])
-let cascode_0 = 1000*(@n.xdut.xcore.xarray.xc8.nsg13_lv_nmos[vds] - @n.xdut.xcore.xarray.xc8.nsg13_lv_nmos[vdss])
-let switch_0 = 1000*(@n.xdut.xcore.xst1.xdump.nsg13_lv_nmos[vds] - @n.xdut.xcore.xst1.xdump.nsg13_lv_nmos[vdss])
 let vref_0 = 1000*v(xdut.xcore.vref)
 let vdrv_0 = 1000*v(xdut.xcore.vdrv)
 let vdrv_room = 1000*(v(vdd) - v(xdut.xcore.vdrv))
-echo "unit_margin_0_mv = $&unit_0"
-echo "cascode_margin_0_mv = $&cascode_0"
-echo "switch_margin_0_mv = $&switch_0"
 echo "vref_mv = $&vref_0"
 echo "vdrv_mv = $&vdrv_0"
 echo "vdrv_below_vdd_mv = $&vdrv_room"
+set margin_code = 0
+.include bench/margins.ctl
 
 * staircase, sampled at the end of every code
+setplot op1
 save v(vout)
 tran 1u 256u 0 50n
-let unit_255 = 1000*(@n.xdut.xcore.xarray.xu8.nsg13_lv_nmos[vds] - @n.xdut.xcore.xarray.xu8.nsg13_lv_nmos[vdss])
-let cascode_255 = 1000*(@n.xdut.xcore.xarray.xc8.nsg13_lv_nmos[vds] - @n.xdut.xcore.xarray.xc8.nsg13_lv_nmos[vdss])
-let switch_255 = 1000*(@n.xdut.xcore.xst1.xout.nsg13_lv_nmos[vds] - @n.xdut.xcore.xst1.xout.nsg13_lv_nmos[vdss])
-let output_255 = 1000*(@n.xdut.xcore.xamp.xout.nsg13_lv_pmos[vds] - @n.xdut.xcore.xamp.xout.nsg13_lv_pmos[vdss])
-echo "unit_margin_255_mv = $&unit_255"
-echo "cascode_margin_255_mv = $&cascode_255"
-echo "switch_margin_255_mv = $&switch_255"
-let stack_255 = unit_255 + cascode_255 + switch_255
-echo "output_margin_255_mv = $&output_255"
-echo "stack_margin_255_mv = $&stack_255"
 linearize v(vout)
 let steps = v(vout)
 let settled = vector(256)
@@ -85,5 +72,9 @@ setscale code
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.dat vout
+
+* saturation margins at code 255, the last state of the staircase
+set margin_code = 255
+.include bench/margins.ctl
 .endc
 .end

@@ -372,28 +372,60 @@ def test_post_loop_refuses_two_columns(tmp_path):
 
 
 # post_startup
-def test_post_startup(tmp_path):
+def power_up(final, idle, settle=10e-6):
+    """vout ramps to final over settle seconds; the supply delivers idle amps throughout."""
     time = [k * 1e-7 for k in range(201)]
-    vout = [0.35 * min(1.0, t / 10e-6) for t in time]
-    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)"], [time, vout])
-    write_wrdata(tmp_path / "levels.dat", ["code", "v(vout)"], [[0, 255, 128], [0.2, 0.455, 0.35]])
-    figures = figures_of(run_post("post_startup.py", tmp_path, "up.dat", "--levels", "levels.dat"))
-    assert figures == pytest.approx({"settle_us": 10 * 0.3495 / 0.35, "lsb_mv": 1.0}, abs=1e-5)
+    vout = [final * min(1.0, t / settle) for t in time]
+    return [time, vout, [-idle] * len(time)]
+
+
+def write_levels(folder, codes=(0, 255, 128, 170), outputs=(0.2, 0.455, 0.35, 0.37)):
+    write_wrdata(folder / "levels.dat", ["code", "v(vout)"], [list(codes), list(outputs)])
+
+
+def test_post_startup(tmp_path):
+    write_levels(tmp_path)
+    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)", "i(vdd)"], power_up(0.35, 0.4e-3))
+    figures = figures_of(run_post("post_startup.py", tmp_path, "--levels", "levels.dat", "128=up.dat"))
+    assert figures == pytest.approx({"settle_us_128": 10 * 0.3495 / 0.35, "idle_ma_128": 0.4,
+                                     "settle_us": 10 * 0.3495 / 0.35, "idle_ma": 0.4, "lsb_mv": 1.0}, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [(128, 170), (170, 128)])
+def test_post_startup_worst_of_codes(tmp_path, order):
+    write_levels(tmp_path)
+    write_wrdata(tmp_path / "up128.dat", ["time", "v(vout)", "i(vdd)"], power_up(0.35, 0.4e-3, settle=10e-6))
+    write_wrdata(tmp_path / "up170.dat", ["time", "v(vout)", "i(vdd)"], power_up(0.37, 0.5e-3, settle=5e-6))
+    runs = [f"{code}=up{code}.dat" for code in order]
+    figures = figures_of(run_post("post_startup.py", tmp_path, "--levels", "levels.dat", *runs))
+    assert figures["settle_us_170"] == pytest.approx(5 * 0.3695 / 0.37, abs=1e-5)
+    assert figures["settle_us"] == pytest.approx(10 * 0.3495 / 0.35, abs=1e-5)
+    assert figures["idle_ma"] == pytest.approx(0.5, abs=1e-9)
 
 
 def test_post_startup_never_settles(tmp_path):
-    time = [k * 1e-7 for k in range(201)]
-    vout = [0.35 * min(1.0, t / 10e-6) for t in time]
-    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)"], [time, vout])
-    write_wrdata(tmp_path / "levels.dat", ["code", "v(vout)"], [[0, 255, 128], [0.2, 0.455, 0.36]])
-    assert_failed(run_post("post_startup.py", tmp_path, "up.dat", "--levels", "levels.dat"))
+    write_levels(tmp_path, outputs=(0.2, 0.455, 0.36, 0.37))
+    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)", "i(vdd)"], power_up(0.35, 0.4e-3))
+    assert_failed(run_post("post_startup.py", tmp_path, "--levels", "levels.dat", "128=up.dat"))
 
 
 def test_post_startup_levels_out_of_order(tmp_path):
-    time = [k * 1e-7 for k in range(201)]
-    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)"], [time, [0.35] * len(time)])
-    write_wrdata(tmp_path / "levels.dat", ["code", "v(vout)"], [[255, 0, 128], [0.455, 0.2, 0.35]])
-    assert_failed(run_post("post_startup.py", tmp_path, "up.dat", "--levels", "levels.dat"))
+    write_levels(tmp_path, codes=(255, 0, 128, 170), outputs=(0.455, 0.2, 0.35, 0.37))
+    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)", "i(vdd)"], power_up(0.35, 0.4e-3))
+    assert_failed(run_post("post_startup.py", tmp_path, "--levels", "levels.dat", "128=up.dat"))
+
+
+@pytest.mark.parametrize("run", ["100=up.dat", "up.dat", "x=up.dat"])
+def test_post_startup_refuses_unknown_code(tmp_path, run):
+    write_levels(tmp_path)
+    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)", "i(vdd)"], power_up(0.35, 0.4e-3))
+    assert_failed(run_post("post_startup.py", tmp_path, "--levels", "levels.dat", run))
+
+
+def test_post_startup_refuses_a_sink(tmp_path):
+    write_levels(tmp_path)
+    write_wrdata(tmp_path / "up.dat", ["time", "v(vout)", "i(vdd)"], power_up(0.35, -0.4e-3))
+    assert_failed(run_post("post_startup.py", tmp_path, "--levels", "levels.dat", "128=up.dat"))
 
 
 # post_supply
@@ -434,25 +466,29 @@ def test_post_supply_refuses_a_short_record(tmp_path):
 
 # failures of every post script
 POSTS = {
-    "post_linearity.py": [],
-    "post_steps.py": [],
-    "post_loop.py": [],
-    "post_startup.py": ["--levels", "levels.dat"],
-    "post_supply.py": [],
+    "post_linearity.py": ["{file}"],
+    "post_steps.py": ["{file}"],
+    "post_loop.py": ["{file}"],
+    "post_startup.py": ["--levels", "levels.dat", "128={file}"],
+    "post_supply.py": ["{file}"],
 }
+
+
+def post_arguments(script, file):
+    return [argument.format(file=file) for argument in POSTS[script]]
 
 
 @pytest.mark.parametrize("script", POSTS)
 def test_post_missing_file(tmp_path, script):
     write_wrdata(tmp_path / "levels.dat", ["code", "v(vout)"], [[0, 255, 128], [0.2, 0.455, 0.35]])
-    assert_failed(run_post(script, tmp_path, "none.dat", *POSTS[script]))
+    assert_failed(run_post(script, tmp_path, *post_arguments(script, "none.dat")))
 
 
 @pytest.mark.parametrize("script", POSTS)
 def test_post_garbled_file(tmp_path, script):
     write_wrdata(tmp_path / "levels.dat", ["code", "v(vout)"], [[0, 255, 128], [0.2, 0.455, 0.35]])
     (tmp_path / "bad.dat").write_text("time v(vout) v(x)\n0 0.1 0.2\n1e-9 0.1 garbled\n")
-    assert_failed(run_post(script, tmp_path, "bad.dat", *POSTS[script]))
+    assert_failed(run_post(script, tmp_path, *post_arguments(script, "bad.dat")))
 
 
 def test_post_needs_signoff_dir(tmp_path):
