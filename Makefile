@@ -2,8 +2,10 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac check test signoff hot-supply reltol-check plots clean
+.PHONY: all logic dac layout layout-png check test signoff hot-supply reltol-check plots clean
 
 all: dac
 
@@ -19,6 +21,26 @@ build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s shim_logic_cosim -o $@ $^
 
+# common-centroid array: drawing, GDS and the merged extraction that its sign-off simulates
+layout: build/layout/shim_array_merged.spice
+
+build/layout/shim_array.gds: layout/shim_array.tcl
+	rm -f $@ build/layout/centroids.txt
+	mkdir -p build/layout
+	$(MAGIC) layout/shim_array.tcl < /dev/null > build/layout/draw.log 2>&1
+	test -s $@ || { tail -20 build/layout/draw.log; exit 1; }
+	cat build/layout/centroids.txt
+
+build/layout/shim_array_merged.spice: build/layout/shim_array.gds layout/extract.tcl layout/merged_netlist.py cells/shim_array.spice
+	rm -f build/layout/shim_array_extracted.spice
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	test -s build/layout/shim_array_extracted.spice || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py build/layout/shim_array_extracted.spice $@
+
+# picture of the drawn array for the datasheet (needs KLayout's Python module)
+layout-png: build/layout/shim_array.gds
+	$(KLAYOUT_PYTHON) doc/array_png.py build/layout/shim_array.gds doc/shim_array.png
+
 # run the whole DAC at the typical corner through the logic
 dac: logic $(STIMULUS)
 	signoff sim signoff/shim.toml settling function --corner tt
@@ -26,7 +48,7 @@ dac: logic $(STIMULUS)
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic $(STIMULUS)
+signoff: logic layout $(STIMULUS)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: logic test signoff
