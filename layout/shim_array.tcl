@@ -5,7 +5,8 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 file mkdir $out
 cd $out
 
-# start from nothing: load would otherwise read the last run's cells from this folder and draw over them
+# clear the last run's cells
+# load reads a cell from this folder if it is there, and the script would draw over the old array.
 file delete -force shim_array.mag shim_unit.mag shim_cascode.mag
 
 # pitches (um)
@@ -13,7 +14,7 @@ set pitch_x 5.0
 set pitch_y 7.2
 set size 16
 
-# unit and cascode, made once
+# make the unit and cascode once
 set unit_params [dict merge [sg13g2::sg13_lv_nmos_defaults] {w 4 l 2 nf 1 m 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}]
 set cascode_params [dict merge [sg13g2::sg13_lv_nmos_defaults] {w 2 l 1 nf 1 m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}]
 cellname rename [magic::gencell_makecell sg13g2::sg13_lv_nmos {*}$unit_params] shim_unit
@@ -31,7 +32,7 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# vertical wire 0.26 um wide, ends covering the vias at y1 and y2
+# wires 0.26 um wide whose ends cover a via
 proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.15}]
 }
@@ -43,9 +44,12 @@ proc hwire {layer y x1 x2} {
 proc column_x {column} { expr {$column * $::pitch_x} }
 proc row_y {row} { expr {$row * $::pitch_y} }
 
-# placement: cell k sits at column (row + k) mod 16, so every unary cell has one unit in each row
-# and column; symbol 0 is the main diagonal, shared by the binary cells in pairs mirrored about
-# the centre, with cb0 and the spare on the pair nearest it
+# placement
+# Unary cell k sits at column (row + k) mod 16, so it has one unit in every row and column and its
+# centroid is the array's centre. The main diagonal holds the binary cells in pairs mirrored about
+# the centre, with cb0 and the spare on the pair nearest it. cb3 and cb2 take pairs whose mean
+# squared distance from the centre equals the unary cells' own.
+set unary [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set k c$k}]
 set diagonal {cb3 cb1 cb2 cb3 cb2 cb3 cb3 cb0 spare cb3 cb3 cb2 cb3 cb2 cb1 cb3}
 proc cell_at {row column} {
     if {$row < 0 || $row >= $::size || $column < 0 || $column >= $::size} { return dummy }
@@ -66,13 +70,16 @@ set y_low_via -1.6
 set y_high_via 1.8
 set y_c_down_via -0.275
 
-# channel above each row: track heights, tap strip, bundle jogs
+# routing
+# Every unary cell steps one column right from row to row, so its middle node and drain each run
+# as a staircase of Metal2 risers and one Metal3 jog in the channel above each row. The jogs of a
+# row share two tracks, and the cell that wraps from the last column to the first takes two more.
 set track {s 2.9 c 3.4 s_wrap 3.9 c_wrap 4.4}
 set y_tap 3.7
 set y_bottom [expr {[row_y -1] - $pitch_y + $y_tap - 0.7}]
 set y_top [expr {[row_y $size] + $y_tap + 0.5}]
 
-# binary bundle: Metal4 lines along the diagonal, Metal5 jogs between rows
+# binary lines along the diagonal, Metal4 risers and Metal5 jogs
 set bundle {cb3_s cb3_c cb2_s cb2_c cb1_s cb1_c cb0_c}
 proc bundle_x {index} { expr {-1.5 + 0.5 * $index} }
 proc jog_y {row index} { expr {[row_y $row] + 3.6 + 0.5 * ($index - 3)} }
@@ -88,14 +95,15 @@ for {set row -1} {$row <= $size} {incr row} {
         getcell shim_cascode child 0 0 parent [um [expr {$x + $cascode_dx}]] [um [expr {$y + $cascode_dy}]]
         identify cascode_${row}_${column}
 
-        # join the unit's drain to the cascode's source, and bring the cascode's drain below it
+        # join unit drain and cascode source
         rect metal1 [expr {$x + 1.06}] [expr {$y + 0.175}] [expr {$x + 1.96}] [expr {$y + 2.025}]
+        # bring the cascode drain below it
         rect metal1 [expr {$x + 3.08}] [expr {$y - 0.45}] [expr {$x + 3.34}] [expr {$y + 0.3}]
         rect metal1 [expr {$x + 2.37}] [expr {$y - 0.45}] [expr {$x + 3.34}] [expr {$y - 0.1}]
 
         set cell [cell_at $row $column]
         if {$cell in {dummy spare}} {
-            # dummy: every terminal to the tap strip below in Metal1
+            # tie every dummy terminal to the tap strip below
             rect metal1 [expr {$x - 1.32}] [expr {$y + 0.8}] [expr {$x + 3.34}] [expr {$y + 1.1}]
             rect metal1 [expr {$x - 1.32}] [expr {$y - 2.205}] [expr {$x - 0.98}] [expr {$y - 1.835}]
             rect metal1 [expr {$x + 2.9}] [expr {$y + 1.9}] [expr {$x + 3.34}] [expr {$y + 2.405}]
@@ -103,13 +111,13 @@ for {set row -1} {$row <= $size} {incr row} {
             continue
         }
 
-        # source to the tap strip below
+        # take the source to the tap strip below
         via via1 [expr {$x + $x_vss}] [expr {$y + $y_low_via}]
         via via1 [expr {$x + $x_vss}] [expr {$y - $pitch_y + $y_tap}]
         vwire metal2 [expr {$x + $x_vss}] [expr {$y + $y_low_via}] [expr {$y - $pitch_y + $y_tap}]
 
         if {[string match cb* $cell]} {
-            # binary unit: middle node and drain up to the bundle
+            # lift a binary unit's middle node and drain to its lines
             foreach {name terminal_x terminal_y} [list ${cell}_s 1.51 0.6 ${cell}_c $x_c_up 1.5] {
                 set index [lsearch $bundle $name]
                 if {$index < 0} { continue }
@@ -125,7 +133,7 @@ for {set row -1} {$row <= $size} {incr row} {
             continue
         }
 
-        # unary unit: middle node and drain to the tracks of the channels above and below
+        # take a unary unit's middle node and drain to the channels above and below
         set wrap_up [expr {$column == $size - 1 ? "_wrap" : ""}]
         set wrap_down [expr {$column == 0 ? "_wrap" : ""}]
         if {$row < $size - 1} {
@@ -144,18 +152,18 @@ for {set row -1} {$row <= $size} {incr row} {
                 via via2 [expr {$x + $terminal_x}] $track_y
             }
         } else {
-            # first row: the drain runs down to its port
+            # run the first row's drain down to its port
             via via1 [expr {$x + $x_c_down}] [expr {$y + $y_c_down_via}]
             vwire metal2 [expr {$x + $x_c_down}] [expr {$y + $y_c_down_via}] [expr {$y_bottom + 0.15}]
         }
     }
 }
 
-# unary jogs: each cell steps one column right per row, and the last column wraps to the first
+# unary jogs
 for {set row 0} {$row < $size - 1} {incr row} {
     set y [row_y $row]
     for {set column 0} {$column < $size} {incr column} {
-        if {[cell_at $row $column] ni [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set k c$k}]} { continue }
+        if {[cell_at $row $column] ni $unary} { continue }
         set x [column_x $column]
         if {$column < $size - 1} {
             hwire metal3 [expr {$y + [dict get $track s]}] [expr {$x + $x_s_up}] [expr {$x + $pitch_x + $x_s_down}]
@@ -167,7 +175,7 @@ for {set row 0} {$row < $size - 1} {incr row} {
     }
 }
 
-# binary bundle: each line runs from its first unit (drains from the bottom edge) to its last
+# binary lines, from the first unit (a drain from the bottom edge) to the last
 foreach name $bundle {
     set index [lsearch $bundle $name]
     set cell [lindex [split $name _] 0]
@@ -194,7 +202,8 @@ foreach name $bundle {
     }
 }
 
-# gate rails, broken around the spare, whose gates are on vss
+# gate rails
+# The rails of row 8 are broken around the spare, whose gates are on vss, and bridged in Metal2.
 set left_edge [expr {[column_x -1] - 1.34}]
 set right_edge [expr {[column_x $size] + $cascode_dx + 0.84}]
 set spare_x [column_x 8]
@@ -219,7 +228,7 @@ for {set row 0} {$row < $size} {incr row} {
         rect metal1 $from [expr {$y + 2.245}] $to [expr {$y + 2.505}]
     }
 
-    # feed vbn from the left and vbc from the right, over the dummy columns
+    # feed vbn from the left and vbc from the right
     via via1 -1.7 [expr {$y - 2.175}]
     rect metal2 [expr {$left_edge - 1.26}] [expr {$y - 2.305}] -1.55 [expr {$y - 2.045}]
     via via1 [expr {[column_x 15] + 3.7}] [expr {$y + 2.375}]
@@ -230,7 +239,7 @@ set vbc_spine [list [expr {$right_edge + 0.64}] [expr {[row_y 0] + 2.245}] [expr
 rect metal2 {*}$vbn_spine
 rect metal2 {*}$vbc_spine
 
-# substrate tap strip under every row and over the last, joined by Metal1 spines at both sides
+# tap strips and vss spines
 set vss_left [list [expr {$left_edge - 3.06}] $y_bottom [expr {$left_edge - 1.86}] $y_top]
 set vss_right [list [expr {$right_edge + 1.84}] $y_bottom [expr {$right_edge + 3.04}] $y_top]
 for {set row -1} {$row <= $size + 1} {incr row} {
@@ -242,7 +251,7 @@ for {set row -1} {$row <= $size + 1} {incr row} {
 rect metal1 {*}$vss_left
 rect metal1 {*}$vss_right
 
-# ports, in the schematic's order
+# ports in the schematic's order
 proc add_port {name layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
@@ -263,12 +272,12 @@ foreach cell {cb0 cb1 cb2 cb3} {
     add_port $cell metal4 [expr {$x - 0.13}] $y_bottom [expr {$x + 0.13}] [expr {$y_bottom + 0.3}]
 }
 
-# centroid of every cell against the centre of the 16 x 16 grid
+# print centroid offsets from the grid's centre
 set centre_x [expr {([column_x 0] + [column_x 15]) / 2.0}]
 set centre_y [expr {([row_y 0] + [row_y 15]) / 2.0}]
 set table [open centroids.txt w]
-puts $table [format "%-6s %5s %8s %8s" cell units dx_um dy_um]
-foreach cell [concat [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set k c$k}] {cb3 cb2 cb1 cb0 spare}] {
+set lines [list [format "%-6s %5s %8s %8s" cell units dx_um dy_um]]
+foreach cell [concat $unary {cb3 cb2 cb1 cb0 spare}] {
     set count 0
     set sum_x 0.0
     set sum_y 0.0
@@ -281,11 +290,13 @@ foreach cell [concat [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set k c$k}] 
             }
         }
     }
-    puts $table [format "%-6s %5d %8.3f %8.3f" $cell $count [expr {$sum_x / $count - $centre_x}] [expr {$sum_y / $count - $centre_y}]]
+    lappend lines [format "%-6s %5d %8.3f %8.3f" $cell $count [expr {$sum_x / $count - $centre_x}] [expr {$sum_y / $count - $centre_y}]]
 }
+puts $table [join $lines \n]
 close $table
+puts [join $lines \n]
 
-# write the layout and its GDS
+# write the cells and the GDS
 select top cell
 writeall force shim_array shim_unit shim_cascode
 gds write shim_array.gds
