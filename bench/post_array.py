@@ -41,11 +41,12 @@ def compute():
     unary = max(UNARY, key=lambda name: abs(errors[name]))
     binary = max(BINARY, key=lambda name: abs(errors[name]))
     print(f"post_array.py: worst unary cell {unary}, worst binary cell {binary}", file=sys.stderr)
-    return {
+    figures = {
         "unit_current_ua": unit * 1e6,
         "unary_error_lsb": abs(errors[unary]),
         "binary_error_lsb": abs(errors[binary]),
     }
+    return figures | {f"error_{name}_lsb": errors[name] for name in errors}
 
 
 report(compute)

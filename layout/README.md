@@ -1,0 +1,117 @@
+# SHIM current-cell array layout
+
+The array is drawn by `shim_array.tcl` in Magic from the kit's device generators. Each of its 324
+stacks is one copy of a generated unit (sg13_lv_nmos, w 4 um, l 2 um, gate contact below) beside
+one copy of a generated cascode (w 2 um, l 1 um, gate contact above), on a 5.0 um by 7.2 um pitch.
+The 256 active stacks form a 16 x 16 grid inside a ring of dummy stacks, whose every terminal is
+tied to vss. A substrate tap strip runs under every row.
+
+![The drawn array](../doc/shim_array.png)
+
+The picture is written by `doc/array_png.py` (`make layout-png`) from the GDS of `make layout`.
+
+## Placement
+
+Unary cell ck takes the stack at column (row + k) mod 16 of every row, so it has exactly one unit
+in each row and each column. Its centroid is the centre of the grid, and a linear gradient in
+either axis or a bowl (x² + y²) adds the same to every unary cell. The main diagonal holds the
+binary cells in pairs mirrored about the centre: cb3 in rows 0, 3, 5, 6, 9, 10, 12 and 15, cb2 in
+rows 2, 4, 11 and 13, cb1 in rows 1 and 14, cb0 in row 7 and the spare, drawn as a dummy, in row
+8. The pairs of cb3 and cb2 have the unary cells' mean squared distance from the centre.
+
+`make layout` prints the centroid of every cell against the centre of the grid:
+
+| Cell | Units | x offset (um) | y offset (um) |
+|---|---|---|---|
+| c1 ... c15 | 16 each | 0 | 0 |
+| cb3 | 8 | 0 | 0 |
+| cb2 | 4 | 0 | 0 |
+| cb1 | 2 | 0 | 0 |
+| cb0 | 1 | -2.5 | -3.6 |
+| spare | 1 | 2.5 | 3.6 |
+
+A single unit cannot sit at the centre of an even grid, so half a pitch in each axis is the least
+offset that cb0 can have.
+
+## Routing
+
+Each unary cell steps one column to the right from row to row, and wraps from the last column to
+the first. Its middle node and its drain each run as a staircase: Metal2 risers from the stack
+into the channel above, one Metal3 jog to the next column, and a riser down into the next row.
+The jogs of one channel share two tracks, and the cell that wraps takes two more. The drain of
+each unary cell leaves the first row downwards to its port. The binary lines follow the diagonal
+on Metal4 with Metal5 jogs, and their drains leave at the bottom of the first column.
+
+The gate rails run in Metal1 along every row and are fed from Metal2 spines, vbn on the left and
+vbc on the right. In row 8 they are broken around the spare and bridged in Metal2. The tap strips
+are joined by Metal1 spines on both sides.
+
+| Port | Layer | Place |
+|---|---|---|
+| vss | Metal1 | left spine |
+| vbn | Metal2 | left spine |
+| vbc | Metal2 | right spine |
+| c1 ... c15 | Metal2 | bottom edge, under column k |
+| cb0 ... cb3 | Metal4 | bottom edge, under column 0 |
+
+The ports are made in the schematic's order: vss vbn vbc c1 ... c15 cb0 cb1 cb2 cb3.
+
+## Extraction
+
+`extract.tcl` extracts capacitance and writes parallel devices as one line with M (ext2spice
+merge aggressive). `merged_netlist.py` wraps that netlist in `.subckt shim_array` with the
+schematic's ports and refuses it unless every cell comes out as exactly one unit line and one
+cascode line with M equal to its unit count, so that a Monte Carlo run still treats each cell as m
+units. Every other device must be a dummy on vss. Magic puts the whole diffusion of a net on one of
+its devices, which M would then multiply, so the junction areas are left to the model. The
+generator draws 0.34 um source and drain ends, which is the model's own default, so the model's
+areas are the drawn ones.
+
+`signoff/shim_array.toml` signs the array off on this merged netlist (`build/layout/shim_array_merged.spice`).
+
+## Results
+
+Run on 2026-12-20 with `signoff run signoff/shim_array.toml` (SIGNOFF PASS, 24 s).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation (12 s) |
+| LVS | 38 devices and 22 ports match (4 s) |
+| Extraction | 2056 fF of wiring in the merged netlist (3 s) |
+| Area | 12531 um² (95.8 um by 130.8 um) |
+| `make layout` from a clean build | 10 s (drawing 2 s, extraction 7 s) |
+
+The array's own row holds every drain at 0.55 V, feeds the gates from a replica in the bench (10
+units under 10 cascodes taking 10 uA through 10 Mohm in parallel with 1 pF) and compares each
+cell's current with its unit count times the mean unit current.
+
+| Largest unary error (LSB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Merged extraction (the sign-off row, at most 0.002) | 4.8e-11 | 4.9e-11 | 3.3e-11 |
+| Schematic (`signoff sim ... --schematic`) | 3.5e-11 | 9.4e-12 | 4.7e-11 |
+| Flat extraction with wire resistance (`make array-rc`) | 4.4e-4 | 5.5e-4 | 3.5e-4 |
+
+The merged netlist carries no resistance, so its cells differ only if they are wired wrongly, and
+then by a whole unit. The flat extraction with wire resistance shows what the vss drop adds, which
+is under a quarter of the bound. Seven or eight cells of one sign add up to 7.5 times the bound
+to the INL along the ramp, which keeps the array's share at 0.015 LSB of the 0.1 LSB that the
+static-linearity budget gives to all nominal systematic errors together.
+
+## Switching order
+
+A linear gradient cancels inside every unary cell, so the order in which the thermometer code
+turns the cells on only has to deal with what remains. What remains of a smooth gradient is the
+saddle term, which weights each cell by the sum of (x - xc)(y - yc) over its units. In pitches
+this sum is 220, 116, 28, -44, -100, -140, -164, -172, -164, -140, -100, -44, 28, 116 and 220 for
+c1 to c15. The order now in `shim_core` (c8, c7, c9, c6, c10, ...) takes the cells in rising
+order of this sum, which adds it up along the ramp to a peak of 864 pitch² times the gradient.
+The order c3, c4, c6, c2, c8, c12, c1, c5, c7, c13, c11, c15, c9, c14, c10 holds that peak to
+123, the least of any order. On the flat extraction with wire resistance at tt it also lowers the
+peak running error from 0.0012 LSB to 0.0003 LSB.
+
+## Times of a transient
+
+For the array alone, the merged netlist runs near the schematic's speed. A 1 us transient of the
+array at tt with 0.1 ns steps, run by hand in ngspice on one thread, took 6.3 s on the schematic,
+9.0 s on the merged netlist and 104 s on Magic's flat netlist with the 648 devices on their own
+lines.
