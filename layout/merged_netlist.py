@@ -49,7 +49,7 @@ def split_device(line):
 
 
 def read_schematic(text):
-    """Port order and, for each drain port, the unit count of its cell."""
+    """Port order; for each drain port, the unit count of its cell and the names of its cascode and unit."""
     ports, devices = None, []
     for line in logical_lines(text):
         words = line.split()
@@ -60,13 +60,15 @@ def read_schematic(text):
     if not ports:
         raise NetlistError("the schematic has no .subckt line")
 
-    counts = {}
+    counts, names = {}, {}
     for name, (drain, gate, source, bulk), model, parameters in devices:
         if drain in ports and drain not in ("vss", "vbn", "vbc"):
             counts[drain] = round(number(parameters.get("m", "1")))
+            units = [other for other, nodes, _, _ in devices if nodes[0] == source]
+            names[drain] = (name, units[0] if len(units) == 1 else None)
     if not counts:
         raise NetlistError("the schematic has no cell drains among its ports")
-    return ports, counts
+    return ports, counts, names
 
 
 def check_cells(devices, counts, unit, cascode):
@@ -75,7 +77,7 @@ def check_cells(devices, counts, unit, cascode):
     Returns the middle net of each cell. Every other device must be a dummy with
     every terminal on vss.
     """
-    middles, used = {}, set()
+    middles, used, cells = {}, set(), {}
     for drain, count in counts.items():
         found = [d for d in devices if d[1][0] == drain and d[3].get("w") == cascode[0] and d[3].get("l") == cascode[1]]
         if len(found) != 1:
@@ -95,16 +97,17 @@ def check_cells(devices, counts, unit, cascode):
                                f"expected vbn, vss, M={count}")
         middles[drain] = middle
         used.update({name, unit_name})
+        cells[name], cells[unit_name] = drain, drain
 
     for name, nodes, _, _ in devices:
         if name not in used and set(nodes) != {"vss"}:
             raise NetlistError(f"{name} is neither a cell's unit or cascode nor a dummy on vss ({' '.join(nodes)})")
-    return middles
+    return middles, cells
 
 
 def merge(raw, schematic, unit=("4u", "2u"), cascode=("2u", "1u")):
     """The wrapped netlist text, the unit count found for each cell, and the total capacitance in F."""
-    ports, counts = read_schematic(schematic)
+    ports, counts, names = read_schematic(schematic)
     devices, capacitors = [], []
     for line in logical_lines(raw):
         if line[0] in "xX":
@@ -119,7 +122,7 @@ def merge(raw, schematic, unit=("4u", "2u"), cascode=("2u", "1u")):
     if not devices:
         raise NetlistError("no devices in the extracted netlist")
 
-    middles = check_cells(devices, counts, unit, cascode)
+    middles, cells = check_cells(devices, counts, unit, cascode)
     found = set(node for _, nodes, _, _ in devices for node in nodes) | set(n for c in capacitors for n in c[1:3])
     missing = [port for port in ports if port not in found]
     if missing:
@@ -128,12 +131,22 @@ def merge(raw, schematic, unit=("4u", "2u"), cascode=("2u", "1u")):
     # name each middle net after its cell, as in the schematic (s1, sb3)
     rename = {middle: ("sb" + drain[2:] if drain.startswith("cb") else "s" + drain[1:]) for drain, middle in middles.items()}
 
+    # give each line its schematic device's name, so that benches probe it as in the schematic
+    titles, dummies = {}, 0
+    for name, nodes, _, parameters in devices:
+        if name in cells:
+            cascode_name, unit_name = names[cells[name]]
+            titles[name] = cascode_name if nodes[0] == cells[name] else unit_name or name
+        else:
+            dummies += 1
+            titles[name] = f"xdummy{dummies}"
+
     lines = [f".subckt shim_array {' '.join(ports)}"]
     for name, nodes, model, parameters in devices:
         # Magic puts a net's whole diffusion on one of its devices, which M then multiplies.
         # The generator draws 0.34 um ends, the model's own z1, so the model's areas are the drawn ones.
         kept = " ".join(f"{key}={value}" for key, value in parameters.items() if key not in JUNCTIONS)
-        lines.append(f"{name} {' '.join(rename.get(node, node) for node in nodes)} {model} {kept}")
+        lines.append(f"{titles[name]} {' '.join(rename.get(node, node) for node in nodes)} {model} {kept}")
     for name, first, second, value in capacitors:
         lines.append(f"{name} {rename.get(first, first)} {rename.get(second, second)} {value:.6g}")
     lines.append(".ends shim_array")

@@ -152,8 +152,10 @@ def test_merge_wraps_and_renames():
     assert lines[0] == ".subckt shim_array vss vbn vbc c1 cb0"
     assert lines[-1] == ".ends shim_array"
     assert counts == {"c1": 2, "cb0": 1}
-    assert "X1 s1 vbn vss vss sg13_lv_nmos w=4u l=2u m=2" in lines
-    assert "X4 cb0 vbc sb0 vss sg13_lv_nmos w=2u l=1u" in lines
+    assert "xu1 s1 vbn vss vss sg13_lv_nmos w=4u l=2u m=2" in lines
+    assert "xc1 c1 vbc s1 vss sg13_lv_nmos w=2u l=1u m=2" in lines
+    assert "xcb0 cb0 vbc sb0 vss sg13_lv_nmos w=2u l=1u" in lines
+    assert "xdummy1 vss vss vss vss sg13_lv_nmos w=2u l=1u m=5" in lines
     assert not any(word.startswith(("ad=", "as=", "pd=", "ps=")) for line in lines for word in line.split())
     assert total == pytest.approx(2.25e-15, rel=1e-9)
 
