@@ -58,16 +58,15 @@ The ports are made in the schematic's order: vss vbn vbc c1 ... c15 cb0 cb1 cb2 
 
 ## Extraction
 
-`extract.tcl` extracts capacitance and writes parallel devices as one line with M (ext2spice
-merge aggressive). `merged_netlist.py` wraps that netlist in `.subckt shim_array` with the
-schematic's ports and refuses it unless every cell comes out as exactly one unit line and one
-cascode line with M equal to its unit count, so that a Monte Carlo run still treats each cell as m
-units. Every other device must be a dummy on vss. Each line takes the name of its schematic device
-(xu8, xc8) and each middle net the schematic's name (s8), so a bench probes the cells as it does
-in the schematic. Magic puts the whole diffusion of a net on one of
-its devices, which M would then multiply, so the junction areas are left to the model. The
-generator draws 0.34 um source and drain ends, which is the model's own default, so the model's
-areas are the drawn ones.
+`extract.tcl` extracts capacitance and writes parallel devices as one line with M (ext2spice merge
+aggressive). `merged_netlist.py` wraps that netlist in `.subckt shim_array` with the schematic's
+ports and refuses it unless every cell comes out as exactly one unit line and one cascode line with
+M equal to its unit count, so that a Monte Carlo run still treats each cell as m units. Every other
+device must be a dummy on vss. Each line takes the name of its schematic device (xu8, xc8) and each
+middle net the schematic's name (s8), so a bench probes the cells as it does in the schematic. Magic
+puts the whole diffusion of a net on one of its devices, which M would then multiply, so the
+junction areas are left to the model. The generator draws 0.34 um source and drain ends, which is
+the model's own default, so the model's areas are the drawn ones.
 
 `signoff/shim_array.toml` signs the array off on this merged netlist (`build/layout/shim_array_merged.spice`).
 
