@@ -2,8 +2,10 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac check test signoff hot-supply reltol-check plots clean
+.PHONY: all logic dac layout layout-png array-rc check test signoff hot-supply reltol-check plots clean
 
 all: dac
 
@@ -23,14 +25,38 @@ build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s shim_logic_cosim -o $@ $^
 
+# common-centroid array: drawing, GDS and the merged extraction that its sign-off simulates
+layout: build/layout/shim_array_merged.spice
+
+build/layout/shim_array.gds: layout/shim_array.tcl
+	rm -f $@ build/layout/centroids.txt
+	mkdir -p build/layout
+	$(MAGIC) layout/shim_array.tcl < /dev/null > build/layout/draw.log 2>&1
+	test -s $@ || { tail -20 build/layout/draw.log; exit 1; }
+	cat build/layout/centroids.txt
+
+build/layout/shim_array_merged.spice: build/layout/shim_array.gds layout/extract.tcl layout/merged_netlist.py cells/shim_array.spice
+	rm -f build/layout/shim_array_extracted.spice
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	test -s build/layout/shim_array_extracted.spice || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py build/layout/shim_array_extracted.spice $@
+
+# cell errors of the array on the flat extraction with wire resistance, at the three corners
+array-rc: layout
+	for corner in tt ss_cold ff_hot; do signoff sim bench/array_rc.toml array -j 1 --corner $$corner --out build/array_rc_$$corner || exit 1; done
+
+# picture of the drawn array for the datasheet (needs KLayout's Python module)
+layout-png: build/layout/shim_array.gds
+	$(KLAYOUT_PYTHON) doc/array_png.py build/layout/shim_array.gds doc/shim_array.png
+
 # run the whole DAC at the typical corner through the logic
-dac: logic $(STIMULUS) bench/margins.ctl
+dac: logic layout $(STIMULUS) bench/margins.ctl
 	signoff sim signoff/shim.toml settling function --corner tt
 
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic $(STIMULUS) bench/margins.ctl
+signoff: logic layout $(STIMULUS) bench/margins.ctl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: logic test signoff
