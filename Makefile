@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac layout layout-png array-rc check test signoff hot-supply reltol-check plots clean
+.PHONY: all logic dac layout layout-png check test signoff hot-supply reltol-check plots clean
 
 all: dac
 
@@ -40,10 +40,6 @@ build/layout/shim_array_merged.spice: build/layout/shim_array.gds layout/extract
 	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	test -s build/layout/shim_array_extracted.spice || { tail -20 build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merged_netlist.py build/layout/shim_array_extracted.spice $@
-
-# cell errors of the array on the flat extraction with wire resistance, at the three corners
-array-rc: layout
-	for corner in tt ss_cold ff_hot; do signoff sim bench/array_rc.toml array -j 1 --corner $$corner --out build/array_rc_$$corner || exit 1; done
 
 # picture of the drawn array for the datasheet (needs KLayout's Python module)
 layout-png: build/layout/shim_array.gds

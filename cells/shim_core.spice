@@ -50,11 +50,9 @@ xdb3 vdd vss vdrv b3 spb3 snb3 shim_driver
 xsb3 cb3 spb3 snb3 vg vout vss shim_switch weight=8
 
 * estimated wire loads
-* buses across a 150 um array: 300 um of Metal2 at about 0.15 fF/um
+* vg and vout buses along the 19 switch pairs: 300 um of Metal2 at about 0.15 fF/um
 xwvg vg vss cparasitic c=45f
 xwvout vout vss cparasitic c=45f
-xwvbn vbn vss cparasitic c=45f
-xwvbc vbc vss cparasitic c=45f
 * vdrv runs along all 19 drivers
 xwvdrv vdrv vss cparasitic c=60f
 * gate lines from each driver to its switch pair, about 80 um

@@ -90,7 +90,7 @@ cell's current with its unit count times the mean unit current.
 |---|---|---|---|
 | Merged extraction (the sign-off row, at most 0.002) | 4.8e-11 | 4.9e-11 | 3.3e-11 |
 | Schematic (`signoff sim ... --schematic`) | 3.5e-11 | 9.4e-12 | 4.7e-11 |
-| Flat extraction with wire resistance (`make array-rc`) | 4.4e-4 | 5.5e-4 | 3.5e-4 |
+| Flat extraction with wire resistance (`signoff/shim_array_rc.toml`) | 4.4e-4 | 5.5e-4 | 3.5e-4 |
 
 The merged netlist carries no resistance, so its cells differ only if they are wired wrongly, and
 then by a whole unit. The flat extraction with wire resistance shows what the vss drop adds, which
