@@ -11,8 +11,8 @@ BLOCKS = [("bias", "cells/shim_bias.spice", "xdut.xcore.xbias"),
           ("amp", "cells/shim_amp.spice", "xdut.xcore.xamp")]
 
 # one unary cell: the t1 cell's unit, cascode and both switches
-CELL_DEVICES = [("cell_unit", "xdut.xcore.xarray.xu8", "nmos"),
-                ("cell_cascode", "xdut.xcore.xarray.xc8", "nmos"),
+CELL_DEVICES = [("cell_unit", "xdut.xcore.xarray.xu3", "nmos"),
+                ("cell_cascode", "xdut.xcore.xarray.xc3", "nmos"),
                 ("cell_switch_out", "xdut.xcore.xst1.xout", "nmos"),
                 ("cell_switch_dump", "xdut.xcore.xst1.xdump", "nmos")]
 

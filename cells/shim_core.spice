@@ -6,38 +6,40 @@ xarray vss vbn vbc c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cb0 cb1 cb
 xamp vdd vss vref vn vg vout vbamp shim_amp
 
 * unary cells in switching order
-* t1 takes the centre cell and the order then alternates outwards, so a linear gradient
-* across the row cancels in pairs along the ramp
+* Each unary cell has one unit in every row and column of the drawn array, so a linear gradient
+* cancels inside every cell. The order keeps the end-point error of the cells' xy (saddle)
+* gradient terms along the thermometer ramp within 123 unit pitches squared, against 864 for
+* an order from the centre outwards.
 xdt1 vdd vss vdrv t1 spt1 snt1 shim_driver
-xst1 c8 spt1 snt1 vg vout vss shim_switch weight=16
+xst1 c3 spt1 snt1 vg vout vss shim_switch weight=16
 xdt2 vdd vss vdrv t2 spt2 snt2 shim_driver
-xst2 c7 spt2 snt2 vg vout vss shim_switch weight=16
+xst2 c4 spt2 snt2 vg vout vss shim_switch weight=16
 xdt3 vdd vss vdrv t3 spt3 snt3 shim_driver
-xst3 c9 spt3 snt3 vg vout vss shim_switch weight=16
+xst3 c6 spt3 snt3 vg vout vss shim_switch weight=16
 xdt4 vdd vss vdrv t4 spt4 snt4 shim_driver
-xst4 c6 spt4 snt4 vg vout vss shim_switch weight=16
+xst4 c2 spt4 snt4 vg vout vss shim_switch weight=16
 xdt5 vdd vss vdrv t5 spt5 snt5 shim_driver
-xst5 c10 spt5 snt5 vg vout vss shim_switch weight=16
+xst5 c8 spt5 snt5 vg vout vss shim_switch weight=16
 xdt6 vdd vss vdrv t6 spt6 snt6 shim_driver
-xst6 c5 spt6 snt6 vg vout vss shim_switch weight=16
+xst6 c12 spt6 snt6 vg vout vss shim_switch weight=16
 xdt7 vdd vss vdrv t7 spt7 snt7 shim_driver
-xst7 c11 spt7 snt7 vg vout vss shim_switch weight=16
+xst7 c1 spt7 snt7 vg vout vss shim_switch weight=16
 xdt8 vdd vss vdrv t8 spt8 snt8 shim_driver
-xst8 c4 spt8 snt8 vg vout vss shim_switch weight=16
+xst8 c5 spt8 snt8 vg vout vss shim_switch weight=16
 xdt9 vdd vss vdrv t9 spt9 snt9 shim_driver
-xst9 c12 spt9 snt9 vg vout vss shim_switch weight=16
+xst9 c7 spt9 snt9 vg vout vss shim_switch weight=16
 xdt10 vdd vss vdrv t10 spt10 snt10 shim_driver
-xst10 c3 spt10 snt10 vg vout vss shim_switch weight=16
+xst10 c13 spt10 snt10 vg vout vss shim_switch weight=16
 xdt11 vdd vss vdrv t11 spt11 snt11 shim_driver
-xst11 c13 spt11 snt11 vg vout vss shim_switch weight=16
+xst11 c11 spt11 snt11 vg vout vss shim_switch weight=16
 xdt12 vdd vss vdrv t12 spt12 snt12 shim_driver
-xst12 c2 spt12 snt12 vg vout vss shim_switch weight=16
+xst12 c15 spt12 snt12 vg vout vss shim_switch weight=16
 xdt13 vdd vss vdrv t13 spt13 snt13 shim_driver
-xst13 c14 spt13 snt13 vg vout vss shim_switch weight=16
+xst13 c9 spt13 snt13 vg vout vss shim_switch weight=16
 xdt14 vdd vss vdrv t14 spt14 snt14 shim_driver
-xst14 c1 spt14 snt14 vg vout vss shim_switch weight=16
+xst14 c14 spt14 snt14 vg vout vss shim_switch weight=16
 xdt15 vdd vss vdrv t15 spt15 snt15 shim_driver
-xst15 c15 spt15 snt15 vg vout vss shim_switch weight=16
+xst15 c10 spt15 snt15 vg vout vss shim_switch weight=16
 
 * binary cells
 xdb0 vdd vss vdrv b0 spb0 snb0 shim_driver
