@@ -3,8 +3,7 @@
 import argparse
 import sys
 
-from shim_measure import (MeasureError, TOP_CODE, decode_updates, read_wrdata, report, run_file,
-                          settle_time, step_verdicts)
+from shim_measure import decode_updates, end_point_lsb, read_wrdata, report, run_file, settle_time, step_verdicts
 
 SETTLE_BAND_LSB = 0.5
 
@@ -25,14 +24,7 @@ def compute():
     updates = decode_updates(time, vout, table[args.clk], bits, args.start)
 
     # take the LSB from codes 0 and 255
-    settled = {}
-    for update in updates:
-        settled.setdefault(update.code, update.settled)
-    if 0 not in settled or TOP_CODE not in settled:
-        raise MeasureError("the record must update to code 0 and to code 255 for the LSB")
-    lsb = (settled[TOP_CODE] - settled[0]) / TOP_CODE
-    if lsb <= 0:
-        raise MeasureError(f"LSB is not positive ({lsb:g} V)")
+    lsb = end_point_lsb(updates)
 
     wrong, details = step_verdicts([u.code for u in updates], [u.settled for u in updates], lsb)
     for before, after, move, right in details:

@@ -236,3 +236,67 @@ def report(compute):
     for name, value in figures.items():
         text = str(value) if isinstance(value, int) else f"{value:.6g}"
         print(f"{name} = {text}")
+
+
+def end_point_lsb(updates):
+    """End-point LSB from the settled outputs of the first updates to codes 0 and 255."""
+    settled = {}
+    for update in updates:
+        settled.setdefault(update.code, update.settled)
+    if 0 not in settled or TOP_CODE not in settled:
+        raise MeasureError("the record must update to code 0 and to code 255 for the LSB")
+    lsb = (settled[TOP_CODE] - settled[0]) / TOP_CODE
+    if lsb <= 0:
+        raise MeasureError(f"LSB is not positive ({lsb:g} V)")
+    return lsb
+
+
+def find_update(updates, before, after):
+    """Index in updates of the first update from code before to code after."""
+    for k in range(1, len(updates)):
+        if (updates[k - 1].code, updates[k].code) == (before, after):
+            return k
+    raise MeasureError(f"the record has no update from code {before} to code {after}")
+
+
+def wrong_way_excursion(v, first, last, level, direction):
+    """Largest distance of v[first..last] from level against direction (+1 rising, -1 falling).
+
+    It is negative when every sample lies beyond level in the step's own direction.
+    """
+    if direction not in (1, -1):
+        raise MeasureError(f"step direction must be +1 or -1, not {direction!r}")
+    if not 0 <= first <= last < len(v):
+        raise MeasureError(f"samples {first} to {last} do not lie inside the record of {len(v)}")
+    return max(-direction * (v[k] - level) for k in range(first, last + 1))
+
+
+def largest_drop(v, first, last):
+    """Largest fall of v[first..last] below v[first]."""
+    if not 0 <= first <= last < len(v):
+        raise MeasureError(f"samples {first} to {last} do not lie inside the record of {len(v)}")
+    return max(v[first] - v[k] for k in range(first, last + 1))
+
+
+def switch_overlap(pairs, first):
+    """Smallest, over samples from first on and over every pair, of the larger gate overdrive.
+
+    pairs maps a name to its (gate_out, gate_dump, cell, vth_out, vth_dump) sample lists. A
+    switch's overdrive is its gate minus the cell node minus its threshold, so a negative
+    result means that both switches of a pair were below threshold together. Returns the
+    overdrive, the pair's name and the sample index of the worst point.
+    """
+    if not pairs:
+        raise MeasureError("no switch pairs to judge")
+    worst = None
+    for name, (gate_out, gate_dump, cell, vth_out, vth_dump) in pairs.items():
+        length = len(gate_out)
+        if not all(len(column) == length for column in (gate_dump, cell, vth_out, vth_dump)):
+            raise MeasureError(f"the columns of pair {name} differ in length")
+        if not 0 <= first < length:
+            raise MeasureError(f"sample {first} lies outside the record of pair {name}")
+        for k in range(first, length):
+            larger = max(gate_out[k] - cell[k] - vth_out[k], gate_dump[k] - cell[k] - vth_dump[k])
+            if worst is None or larger < worst[0]:
+                worst = (larger, name, k)
+    return worst

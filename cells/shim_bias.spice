@@ -35,7 +35,7 @@ xnq vq vq vss vss sg13_lv_nmos w=10u l=4u
 
 * bypass
 * vref: 0.6 pF beside the amplifier's input
-* vdrv: 2.4 pF holds the drivers' supply through a carry, when up to 31 unit switch gates charge at once
+* vdrv: 15 pF holds the drivers' supply through a carry, when up to 31 unit switch gates charge at once
 xcvr vref vss cap_cmim w=20u l=20u
-xcvd vdrv vss cap_cmim w=40u l=40u
+xcvd vdrv vss cap_cmim w=100u l=100u
 .ends shim_bias

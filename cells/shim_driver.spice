@@ -1,24 +1,32 @@
 * SHIM reduced-swing switch driver
 .subckt shim_driver vdd vss vdrv in sp sn
 
-* The output switch turns on at a low input level and the dump switch turns off at a high one,
-* so both are on through every crossing, statically as well as in transit, and the cascode
-* drain never loses its path.
+* sp and sn are two NAND gates on vdrv, cross-coupled. A gate can only be pulled down through
+* a device driven by its partner, and a wide hold device driven by the same partner keeps it
+* at vdrv until the partner is nearly there, so the rising gate leads at every corner. On an
+* ideal vdrv the falling gate had dropped 50 mV only once the rising gate was within 22 mV of
+* vdrv, at tt, ss_cold and ff_hot, with 1 and 16 units of switch. The falling gate then drops
+* quickly, so the pair shares the cell current only briefly. At every input level of a DC sweep
+* one gate stays at vdrv.
 
-* output path, low threshold
-xnl a in vss vss sg13_lv_nmos w=1u l=0.13u
-xpl a in vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+* The vdrv PMOS sit in their own well on vdrv, so a gate at vdd holds them off.
 
-* dump path, high threshold, then a plain inverter
-xnh c in vss vss sg13_lv_nmos w=0.3u l=0.3u
-xph c in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnb b c vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpb b c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* input inverter, full swing
+xni inb in vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpi inb in vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* output inverters on vdrv
-* strong pull-up, weak long pull-down: rising edges lead, so the two switches cross high
-xnp sp a vss vss sg13_lv_nmos w=0.3u l=0.5u
-xpp sp a vdrv vdd sg13_lv_pmos w=1u l=0.13u
-xnn sn b vss vss sg13_lv_nmos w=0.3u l=0.5u
-xpn sn b vdrv vdd sg13_lv_pmos w=1u l=0.13u
+* sp = not (inb and sn)
+* pull-up: wide, so the gate load of a 16-unit switch rises in under a nanosecond
+* hold: four times the pull-up, so the partner must nearly reach vdrv before the pull-down wins
+* pull-down: short for a high threshold, narrow against the hold
+xpup sp inb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xphp sp sn vdrv vdrv sg13_lv_pmos w=8u l=0.13u
+xnfp sp sn xp vss sg13_lv_nmos w=0.5u l=0.13u
+xnip xp inb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* sn = not (in and sp), sized as sp
+xpun sn in vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xphn sn sp vdrv vdrv sg13_lv_pmos w=8u l=0.13u
+xnfn sn sp xn vss sg13_lv_nmos w=0.5u l=0.13u
+xnin xn in vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends shim_driver
