@@ -18,3 +18,6 @@ off at about 0.65 V at tt (0.52 and 0.54 V at ss_cold, 0.48 and 0.80 V at ff_hot
 sweep of one driver on each corner's vdrv, a scratch deck not kept in the project). Both
 switches are on between the two. The pull-downs on vdrv stay weak so that the crossing is high
 in transit too.
+
+This driver was later replaced by a cross-coupled one (see the note on the driver breaking before
+it makes), because its crossing held in a DC sweep but not in transit.
