@@ -1,8 +1,8 @@
 # SHIM saturation margin probes
 
 # Every MOS of the bias generator and the amplifier is probed, so a device added to either cell
-# is held by the margin rows without editing a deck. A device whose comment line directly above
-# it begins with "* triode:" is meant to sit in triode and is left out.
+# is held by the margin rows without editing a deck. A device whose comment block directly above
+# it holds a line beginning "* triode:" is meant to sit in triode and is left out.
 
 import re
 import sys
@@ -23,17 +23,20 @@ MOS = re.compile(r"^(x\w+)\s+(?:\S+\s+){4}sg13_lv_(nmos|pmos)\b", re.IGNORECASE)
 def block_devices(text, prefix, path):
     """(vector name, instance path, type) of every MOS in a cell, and the names left out as triode."""
     devices, triode = [], []
-    previous = ""
+    comments = []
     for line in text.splitlines():
-        match = MOS.match(line)
+        stripped = line.strip()
+        match = MOS.match(stripped)
         if match:
             name, kind = match.group(1).lower(), match.group(2).lower()
-            if previous.lower().startswith(TRIODE_MARK):
+            if any(comment.lower().startswith(TRIODE_MARK) for comment in comments):
                 triode.append(f"{prefix}_{name}")
             else:
                 devices.append((f"{prefix}_{name}", f"{path}.{name}", kind))
-        if line.strip():
-            previous = line.strip()
+        if stripped.startswith("*"):
+            comments.append(stripped)
+        elif stripped:
+            comments = []
     return devices, triode
 
 

@@ -1,37 +1,85 @@
 * SHIM bias generator
 .subckt shim_bias vdd vss iref vbn vbc vbamp vref vdrv
 
-* reference: 10 units and 10 cascodes of the array's devices take iref at the unit density
-* The pin drives the unit gates and the cascode holds the reference drain where the array's
-* unit drains sit, so the mirror ratio holds at every corner.
+* reference
+* 10 units under 10 cascodes at the unit density, so the reference drain sits where the unit
+* drains sit and the mirror ratio holds at every corner
 xrefc iref vbc sref vss sg13_lv_nmos w=2u l=1u m=10
-xref sref iref vss vss sg13_lv_nmos w=4u l=2u m=10
+xref sref gate vss vss sg13_lv_nmos w=4u l=2u m=10
+* The unit gate is only 0.14 V on fast devices at 105 C, below what the reference cascode and
+* unit need in series, so a follower lifts the pin one gate-source voltage above it. The pin
+* then sits at 0.5 to 0.9 V.
+* follower: long and narrow for a gate-source voltage of 0.35 to 0.55 V at 4 to 8 uA
+xfol vdd iref gate vss sg13_lv_nmos w=4u l=8u
+* follower load: 36 kohm
+xrf gate vss vss rppd w=0.5u l=70u
+* pin capacitor: 4.5 pF makes the pin the dominant pole of the reference loop
+xciref iref vss cap_cmim w=55u l=55u
+* gate lines to the array and the amplifier, 10 kohm each, filtering the gates
+xrn gate vbn vss rppd w=0.5u l=20u
+xra gate vbamp vss rppd w=0.5u l=20u
 
-* gate line to the array through 10 kohm, which with the array's gates filters the pin
-xrn iref vbn vss rppd w=0.5u l=20u
+* current mirror
+* 5 units into the PMOS diode, about 6 uA
+xmir pbias gate vss vss sg13_lv_nmos w=4u l=2u m=5
+xpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
 
-* PMOS mirror, 5 uA a device
-xmir pbias iref vss vss sg13_lv_nmos w=4u l=2u m=5
-xpd pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u
+* ptat current
+* 40 units at the unit gate over 15.6 kohm run at an eighth of the unit density, so about
+* 5 uA flows and rises with temperature as the stack's Vdsat does
+xb pxd vbn px vss sg13_lv_nmos w=4u l=2u m=40
+xrp px vss vss rppd w=1u l=60u
+* cascode: 40 cascode units at the cascode gate, holding the drain away from vdd
+xbc pptat vbc pxd vss sg13_lv_nmos w=2u l=1u m=40
+xpb pptat pptat vdd vdd sg13_lv_pmos w=8u l=2u
 
-* cascode gate: replica cascode at the unit density on about 37 kohm, so every unit drain sits near 0.18 V
-xpc vbc pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xcr vbc vbc sc vss sg13_lv_nmos w=2u l=1u m=5
-xrc sc vss vss rppd w=0.5u l=54u
+* stack levels
+* Each level is mostly the ptat current in rppd, so it follows the Vdsat of the weak-inversion
+* devices below it, and the process corner hardly moves it.
+* vref: 4 ptat copies and 5 uA fixed in 21.6 kohm
+xpv vref pptat vdd vdd sg13_lv_pmos w=8u l=2u m=4
+xpw vref pbias vdd vdd sg13_lv_pmos w=6.5u l=2u
+xrv vref vss vss rppd w=1u l=83.3u
+* switch source level: 10 ptat copies and the switch replica's 19 uA in 6 kohm
+xpl clev pptat vdd vdd sg13_lv_pmos w=8u l=2u m=10
+xrl clev vss vss rppd w=1u l=22.9u
+* 1 pF holds the level while the drivers draw on vdrv at a carry
+xcl clev vss cap_cmim w=26u l=26u
+* unit drain level: 3 ptat copies and the cascode replica's 6.5 uA in 9.5 kohm
+xpu slev pptat vdd vdd sg13_lv_pmos w=8u l=2u m=3
+xru slev vss vss rppd w=1u l=36.7u
 
-* amplifier bias: 5 uA into the device that the amplifier's tail and sink copy
-xpa vbamp pbias vdd vdd sg13_lv_pmos w=4u l=2u
-xna vbamp vbamp vss vss sg13_lv_nmos w=2u l=2u
+* cascode and switch replicas
+* cascode replica: 6 cascode units at the unit density on the unit drain level
+xpc vbc pbias vdd vdd sg13_lv_pmos w=8u l=2u
+xcr vbc vbc slev vss sg13_lv_nmos w=2u l=1u m=6
+* on-switch replica: 18 switch units at the unit density on the switch source level, and
+* 19 uA, so vdrv recovers within 200 ns after a carry
+xps vdrv pbias vdd vdd sg13_lv_pmos w=8u l=2u m=3
+xsr vdrv vdrv clev vss sg13_lv_nmos w=1u l=1u m=18
 
-* vref: long diode near its zero-temperature-coefficient density
-xpr vref pbias vdd vdd sg13_lv_pmos w=4u l=2u m=2
-xnr vref vref vss vss sg13_lv_nmos w=2.6u l=4u
-
-* vdrv: on-switch replica at the unit density, on a diode of lower density than vref's,
-* so the array's switch sources sit below vref by the difference of the two
-xps vdrv pbias vdd vdd sg13_lv_pmos w=4u l=2u m=3
-xsr vdrv vdrv vq vss sg13_lv_nmos w=1u l=1u m=15
-xnq vq vq vss vss sg13_lv_nmos w=10u l=4u
+* low-supply clamp
+* At 1.08 V and 105 C the levels leave the output stage too little room at code 255. The clamp
+* compares vref, lifted by a ptat drop, with ct, which sits below vdd by a fixed current in
+* rppd and so falls as the span rises. When vref wins it draws current out of the ptat diode
+* (0.8 to 1.4 uA at 1.08 V and 105 C) and lowers vref and both levels together.
+* xko holds it idle until the comparator passes 4.6 uA, which keeps it off at 1.08 V and -40 C
+* and at every corner of 1.2 V and above, where it would add supply ripple to vref.
+* ct: 7 uA from 5 units in 52 kohm
+xrt vdd ct vss rppd w=1u l=201u
+xst ct gate vss vss sg13_lv_nmos w=4u l=2u m=5
+* ptat lift: one ptat copy in 25 kohm
+xpx ltop pptat vdd vdd sg13_lv_pmos w=8u l=2u
+xrx ltop vref vss rppd w=1u l=96u
+* comparator: matched pair on a 21 kohm tail
+xm1 ka ltop cs vss sg13_lv_nmos w=8u l=1u
+xm2 vdd ct cs vss sg13_lv_nmos w=8u l=1u
+xrtc cs vss vss rppd w=0.5u l=40u
+* comparator load: xk2 copies xk1 1:1 into the ptat diode, and is off while the clamp is idle
+xk1 ka ka vdd vdd sg13_lv_pmos w=4u l=1u
+* triode: xko holds ka near vdd while the clamp is idle, and sets the idle band (4.6 uA)
+xko ka pbias vdd vdd sg13_lv_pmos w=6u l=2u
+xk2 pptat ka vdd vdd sg13_lv_pmos w=4u l=1u
 
 * bypass
 * vref: 0.6 pF beside the amplifier's input

@@ -52,13 +52,20 @@ def test_probes_cover_every_mos_but_marked_triode():
 * mirror: 5 uA
 xa d g s b sg13_lv_nmos w=1u l=1u
 * triode: a resistor-like device, its Vds is meant to be small
+* and a second comment line
 xb d g s b sg13_lv_pmos w=1u l=1u
 xr a b b rppd w=1u l=1u
 XC d g s b sg13_lv_pmos w=1u l=1u m=2
+* a comment after a device line
+* triode: the next device only
+xd d g s b sg13_lv_nmos w=1u l=1u
+
+xe d g s b sg13_lv_nmos w=1u l=1u
 """
     devices, triode = block_devices(text, "bias", "xdut.xcore.xbias")
-    assert devices == [("bias_xa", "xdut.xcore.xbias.xa", "nmos"), ("bias_xc", "xdut.xcore.xbias.xc", "pmos")]
-    assert triode == ["bias_xb"]
+    assert devices == [("bias_xa", "xdut.xcore.xbias.xa", "nmos"), ("bias_xc", "xdut.xcore.xbias.xc", "pmos"),
+                       ("bias_xe", "xdut.xcore.xbias.xe", "nmos")]
+    assert triode == ["bias_xb", "bias_xd"]
 
 
 def test_probes_hold_the_cells_and_blocks():
