@@ -27,7 +27,6 @@ let bias_xst = 1000*(@n.xdut.xcore.xbias.xst.nsg13_lv_nmos[vds] - @n.xdut.xcore.
 let bias_xpx = 1000*(@n.xdut.xcore.xbias.xpx.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xpx.nsg13_lv_pmos[vdss])
 let bias_xm1 = 1000*(@n.xdut.xcore.xbias.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xm1.nsg13_lv_nmos[vdss])
 let bias_xm2 = 1000*(@n.xdut.xcore.xbias.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xm2.nsg13_lv_nmos[vdss])
-let bias_xk1 = 1000*(@n.xdut.xcore.xbias.xk1.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xk1.nsg13_lv_pmos[vdss])
 let bias_xk2 = 1000*(@n.xdut.xcore.xbias.xk2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xk2.nsg13_lv_pmos[vdss])
 let amp_xbiasn = 1000*(@n.xdut.xcore.xamp.xbiasn.nsg13_lv_nmos[vds] - @n.xdut.xcore.xamp.xbiasn.nsg13_lv_nmos[vdss])
 let amp_xbiasp = 1000*(@n.xdut.xcore.xamp.xbiasp.nsg13_lv_pmos[vds] - @n.xdut.xcore.xamp.xbiasp.nsg13_lv_pmos[vdss])
@@ -45,4 +44,4 @@ let amp_xout = 1000*(@n.xdut.xcore.xamp.xout.nsg13_lv_pmos[vds] - @n.xdut.xcore.
 let amp_xsink = 1000*(@n.xdut.xcore.xamp.xsink.nsg13_lv_nmos[vds] - @n.xdut.xcore.xamp.xsink.nsg13_lv_nmos[vdss])
 set wr_singlescale
 set wr_vecnames
-wrdata margins_{$margin_code}.dat cell_unit cell_cascode cell_switch_out cell_switch_dump bias_xrefc bias_xref bias_xfol bias_xmir bias_xpd bias_xb bias_xbc bias_xpb bias_xpv bias_xpw bias_xpl bias_xpu bias_xpc bias_xcr bias_xps bias_xsr bias_xst bias_xpx bias_xm1 bias_xm2 bias_xk1 bias_xk2 amp_xbiasn amp_xbiasp amp_xcascp amp_xcascd amp_xpair1 amp_xpair2 amp_xtail1 amp_xtail2 amp_xcasc1 amp_xcasc2 amp_xload1 amp_xload2 amp_xout amp_xsink
+wrdata margins_{$margin_code}.dat cell_unit cell_cascode cell_switch_out cell_switch_dump bias_xrefc bias_xref bias_xfol bias_xmir bias_xpd bias_xb bias_xbc bias_xpb bias_xpv bias_xpw bias_xpl bias_xpu bias_xpc bias_xcr bias_xps bias_xsr bias_xst bias_xpx bias_xm1 bias_xm2 bias_xk2 amp_xbiasn amp_xbiasp amp_xcascp amp_xcascd amp_xpair1 amp_xpair2 amp_xtail1 amp_xtail2 amp_xcasc1 amp_xcasc2 amp_xload1 amp_xload2 amp_xout amp_xsink

@@ -76,6 +76,8 @@ xm1 ka ltop cs vss sg13_lv_nmos w=8u l=1u
 xm2 vdd ct cs vss sg13_lv_nmos w=8u l=1u
 xrtc cs vss vss rppd w=0.5u l=40u
 * comparator load: xk2 copies xk1 1:1 into the ptat diode, and is off while the clamp is idle
+* triode: xk1 carries no current while the clamp is idle, so its Vds is near zero, and as a
+* diode it is saturated whenever it conducts
 xk1 ka ka vdd vdd sg13_lv_pmos w=4u l=1u
 * triode: xko holds ka near vdd while the clamp is idle, and sets the idle band (4.6 uA)
 xko ka pbias vdd vdd sg13_lv_pmos w=6u l=2u

@@ -5,7 +5,10 @@ The plan of SHIM was reviewed before design work by readers who had no part in i
 cases by hand from the specification, the plan and the kit's model files. Each finding below is
 a case that broke the plan, with the fix taken and the run that now covers it. Findings 11 to 13
 come from a second reading of the plan, and findings 14 to 18 were met while the first circuit
-was built. No limit of the specification was eased for any of them.
+was built. Findings 19 to 25 come from a reading of the first cut run at points that the locked
+corners did not visit (rppd at the other end of its spread from the MOS corner, 1.08 V at 105 C,
+and the settling deck with inner nodes saved), and from drawing the array. No limit of the
+specification was eased for any of them.
 
 Runs are named by their command. Unless a row says otherwise, they are schematic runs of
 ``signoff run signoff/shim.toml`` or ``signoff sim signoff/shim.toml BENCH --corner CORNER``.
@@ -134,3 +137,65 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
        lies between 0.53 and 0.60 V at every corner. The switch sources sit on a wider diode at
        15 uA, 0.13 to 0.19 V below vref.
      - Headroom lines of the linearity bench at every corner and in ``make hot-supply``.
+   * - 19
+     - The span follows the rppd sheet resistance alone. At ss, 1.08 V, -40 C with rppd at its
+       low end the span was 229.7 mV against the specification's 250 mV.
+     - serious
+     - Rf is 1.14 kohm, sized for the low end of rppd. The larger span at the high end is won
+       back by bias levels that follow the stack (finding 21) and a low-supply clamp on vref
+       (see the note on the output window at 1.08 V and 105 C).
+     - Span row at ss_cold and ss_cold_low_res (the new locked corner).
+   * - 20
+     - The amplifier's first-stage cascodes sat 51 to 63 mV inside triode at ss, 1.08 V, 105 C
+       with rppd high, and the loop gain fell to 62 dB. Their gate was an IR drop in 26.5 kohm
+       of rppd, which moves with the sheet resistance.
+     - serious
+     - The cascode gate comes from a replica cascode on a drop of about 4 kT/q across a
+       triode device that shares its gate, so it follows the pair's Vdsat and not the sheet.
+     - ``bias_margin`` and ``bias_margin_hot_supply``, and the loop bench at every corner.
+   * - 21
+     - A summed stack window passes with a device in triode. On fast devices at 1.08 V and
+       105 C with rppd high the cascode margin was 0.79 mV while the sum read 72.7 mV. vbc was an
+       IR drop in 37 kohm of rppd, and vdrv's PMOS source was 0.5 mV inside triode at ss_cold.
+     - serious
+     - The sum is gone. vbc and vdrv come from cascode and switch replicas on levels set by a
+       ptat current in rppd, so the levels follow the weak-inversion Vdsat and the sheet
+       resistance cancels in their ptat share. Every margin is a single device: ``bench/make_margins.py`` probes
+       every MOS of the bias and amplifier cells, and a device meant for triode is named in its
+       cell with the reason.
+     - ``cell_margin`` and ``bias_margin`` at every corner (including the new corner of fast
+       devices at 1.08 V, 105 C, rppd high) and ``*_hot_supply`` at 1.08 V, 105 C on slow devices
+       with rppd at both ends and fast devices with rppd low.
+   * - 22
+     - The driver broke before it made. At the 127 to 128 carry both gates of a switch pair
+       crossed 0.25 V below their on level at ss_cold, the cell node fell from 425 to 207 mV and
+       vout moved 0.7 LSB the wrong way. vdrv sagged 190 to 215 mV on the 0 to 255 step.
+     - serious
+     - Cross-coupled NAND gates on vdrv, so a gate falls only once its partner has nearly risen,
+       and a 15 pF vdrv bypass (see the note on the driver breaking before it makes).
+     - ``switch_overlap``, ``carry_excursion`` and their rows with the binary selects 0.3 ns
+       early and late, at every corner. The overlap row is not met yet (pending).
+   * - 23
+     - The start-up bench did not start from a dead supply. Its ideal reference source held
+       iref at 2.59 V while vdd was 0 V.
+     - minor
+     - The bench's 10 uA reaches iref through a PMOS mirror on vdd (see the note on power-up
+       from a biased state).
+     - Startup row at every corner with codes 0, 170 and 255 held, and the idle current of each.
+   * - 24
+     - The output window at 1.08 V and 105 C on slow devices was 15.8 mV against 50 mV.
+     - serious
+     - Third attempt: levels that follow the stack, a clamp that lowers them at low supply and
+       high temperature, and a wider output PMOS (see the note on the output window).
+     - ``output_window_hot_supply``. Not met after three attempts (pending, best figure in the
+       note).
+   * - 25
+     - The array was not drawn, so no row saw its wiring.
+     - serious
+     - Common-centroid array in ``layout/shim_array.tcl``, every unary cell one unit in each row
+       and column, binary cells on the diagonal, dummy ring and a tap in every row. The whole
+       DAC simulates its extraction with each cell merged to one line (``extracted``), and the
+       switching order follows the placement's saddle terms.
+     - ``signoff/shim_array.toml`` (DRC, LVS, extraction, the cell error row and the layout
+       fault), ``signoff/shim_array_rc.toml`` (the same row on the flat extraction with wire
+       resistance), and every row of ``signoff/shim.toml`` on the extracted array.

@@ -26,8 +26,11 @@ schematic; runs marked * used a 240 pF scratch bypass to separate the driver fro
    -3.5 / 0.44. With the real 2.4 pF bypass 4u/16u/1u sagged vdrv 75 mV at the carry and gave
    2.0 LSB, so the bypass grew to 15 pF and the driver was halved to 2u/8u/0.5u.
 
-Still unmet: the switch overlap is -2.5 to -7 mV at tt and the slow corners, always on the b0 or
-b1 pair, whose light gate load lets fast edges push the cell node 20 to 40 mV above its resting
-level. The on switch has only 56 to 66 mV of static overdrive on vdrv, which bounds the margin.
-The carry excursion with the binary selects 0.3 ns early is 0.51 and 0.53 LSB at ss_cold and
-ss_cold_low_res. Both rows stay in ``signoff/pending`` with these figures.
+Still unmet: with the drawn array and the ptat-level bias (``signoff run signoff/shim.toml`` on
+2026-12-20, schematic with the array extracted) the switch overlap is -35.0 mV at ss_cold, -24.5
+mV at tt and -0.1 mV at ff_hot_low_supply_high_res, always on a small binary pair, whose light
+gate load lets fast edges push the cell node above its resting level. The on switch has only
+about 60 mV of static overdrive on vdrv, which bounds the margin. With the schematic array and
+the first cut's bias the same driver gave -2.5 to -7 mV, so the drawn drain capacitance and the
+new vdrv level both cost overlap. The carry excursion is 0.59 LSB at ss_cold_low_res, and 0.67 LSB
+there with the binary selects 0.3 ns early. These rows stay in ``signoff/pending``.

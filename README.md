@@ -11,7 +11,7 @@ thermometer code, and the four lower bits select binary cells of 8, 4, 2 and 1 u
 upper-bit carry one 16-unit cell turns on while 15 units turn off, so a few percent of mismatch
 moves that step by a fraction of an LSB instead of reversing it. The selected current is sunk
 from the virtual ground vg of a two-stage Miller amplifier, and its rppd feedback resistor Rf
-(1.0 kohm at tt) turns it into vout above vref. Every unselected cell dumps into vout, so the
+(1.14 kohm at tt) turns it into vout above vref. Every unselected cell dumps into vout, so the
 output stage carries the same current at every code.
 
 ```
@@ -19,132 +19,191 @@ output stage carries the same current at every code.
         |
  shim_logic (SystemVerilog): decode, register on the rising clock edge
         |  t1..t15 thermometer, b0..b3 binary
- shim_driver x19: reduced-swing drive from vdrv, both switches on through every crossing
+ shim_driver x19: cross-coupled gates on vdrv, the rising gate leads
         |  sp, sn
  shim_switch x19: 1 um NMOS pair, cell current to vg or to vout
         |
- shim_array: 255 units under cascodes, 15 x 16 + 8 + 4 + 2 + 1
+ shim_array: 255 units under cascodes, 15 x 16 + 8 + 4 + 2 + 1, drawn in common centroid
         ^ vbn, vbc
- shim_bias <- iref 10 uA: reference cascode, vbc, vbamp, vref, vdrv
+ shim_bias <- iref 10 uA: reference, ptat levels for vref, vbc and vdrv, low-supply clamp
         |
  shim_amp: vg held at vref, vout = vref + I(vg) x Rf, into 10 pF
 ```
 
 ## Results
 
-Figures from `signoff run signoff/shim.toml` on 2026-12-19, all from the schematic (the array
-is not drawn yet) with estimated wire loads. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
-worst-case passives), ff_hot (1.32 V, 105 C, best-case passives). The Monte Carlo row uses 40
-fixed-seed samples of the kit's mismatch models.
+Figures from `signoff run signoff/shim.toml` on 2026-12-20, on the schematic of every block
+except the current-cell array, which is simulated as its extraction (see the array layout
+below). The estimated wire loads of vg, vout, vdrv and the switch gate lines stay in
+`shim_core`. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, rppd high), ss_cold_low_res
+(1.08 V, -40 C, rppd low), ff_hot (1.32 V, 105 C, rppd low) and the design's own
+ff_hot_low_supply_high_res (ff, 1.08 V, 105 C, rppd high), where the array stack binds. The
+Monte Carlo row uses 40 fixed-seed samples of the kit's mismatch models.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Monotonic, share of 40 Monte Carlo runs | at least 0.95 | | 1.00 | | met |
-| DNL magnitude, nominal (LSB) | at most 0.5 | 0.0002 | 0.0003 | 0.0002 | met |
-| INL magnitude, nominal (LSB) | at most 1 | 0.0012 | 0.0027 | 0.0007 | met |
-| Span (mV) | at least 250 | | 278.6 | | met |
-| 127 to 128 settling to 0.5 LSB (ns) | at most 500 | 50.5 | 48.2 | 54.2 | met |
-| Loop phase margin into 10 pF (deg) | at least 55 | 70.7 | 75.0 | 66.1 | met |
-| Power-up to 0.5 LSB (us) | at most 20 | 5.22 | 5.26 | 5.21 | met |
-| Supply current (mA) | at most 0.9 | 0.436 | | | met |
-| Wrong steps through the logic | 0 | 0 | 0 | 0 | met |
-| Array window, stack margin at code 255 (mV) | at least 50 (design) | 178 | 262 | 96 | met |
-| Output window, output PMOS margin at code 255 (mV) | at least 50 (design) | 248 | 121 | 339 | met |
-| Model agreement, model search, logic bench, reset test, flow slack and violations | | | | | not built, pending |
+| Row of the specification | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
+|---|---|---|---|---|---|---|---|
+| Monotonic, share of 40 Monte Carlo runs | at least 0.95 | | 1.00 | | | | met |
+| DNL magnitude, nominal (LSB) | at most 0.5 | 0.0093 | 0.0005 | 0.0008 | 0.0031 | 0.0116 | met |
+| INL magnitude, nominal (LSB) | at most 1 | 0.0095 | 0.0010 | 0.0007 | 0.0033 | 0.0106 | met |
+| Span (mV) | at least 250 | | 309.4 | 254.4 | | | met |
+| 127 to 128 settling to 0.5 LSB (ns) | at most 500 | 59.7 | 62.5 | 60.6 | 84.5 | 60.0 | met |
+| Loop phase margin into 10 pF (deg) | at least 55 | 74.9 | 77.4 | 76.8 | 71.8 | 78.4 | met |
+| Power-up to 0.5 LSB (us) | at most 20 | 5.34 | 5.50 | 5.76 | 5.49 | 5.67 | met |
+| Supply current (mA) | at most 0.9 | 0.526 | | | | | met |
+| Wrong steps through the logic | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Model agreement, model search, logic bench, reset test, flow slack and violations | | | | | | | not built, pending |
 
 The stretch rows (DNL 0.25 LSB, INL 0.5 LSB) are met on nominal devices by the same figures.
-In the 40 Monte Carlo samples at ss_cold the most negative DNL was -0.57 LSB, the largest DNL
-magnitude 0.62 LSB and the largest INL magnitude 0.98 LSB. No row of the specification applies
-these two limits under mismatch, and they are recorded here for the model and the layout work.
+Over the 40 Monte Carlo samples at ss_cold the most negative DNL is -0.68 LSB and the largest
+INL magnitude 1.08 LSB (stretch rows `dnl_mismatch` and `inl_mismatch` of the same run, bounds
+-0.5 and 1 LSB, missed). No row of the specification applies these bounds under mismatch.
 
-The same run printed, for the first unary cell, these margins above saturation
-(Vds - Vdsat) and bias levels. They are the same at codes 0 and 255 to within 0.1 mV.
+The design's own rows judge every MOS on its own (Vds - Vdsat, at codes 0 and 255), the switch
+drive and the carry, at every corner and at 1.08 V and 105 C, which the specification allows
+but none of its corners combines. Figures in mV unless given, same run:
 
-| Figure (mV) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| vref | 553 | 563 | 561 |
-| vdrv | 763 | 873 | 651 |
-| vdd - vdrv | 437 | 207 | 669 |
-| Unit margin | 66 | 85 | 44 |
-| Cascode margin | 90 | 142 | 34 |
-| Switch margin | 22 | 35 | 17 |
-| Output PMOS margin at code 255 | 248 | 121 | 339 |
-| LSB | 1.010 | 1.093 | 0.980 |
+| Row of the design | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
+|---|---|---|---|---|---|---|---|
+| `cell_margin`: unit, cascode and conducting switch | at least 50 | 76.5 | 79.7 | 62.5 | 61.7 | 27.2 | pending |
+| `bias_margin`: every bias and amplifier MOS | at least 50 | 69.4 | 69.8 | 67.2 | 56.5 | 44.8 | pending |
+| `output_window`: output PMOS at code 255 | at least 50 | 186 | 130 | 227 | 238 | 58.0 | met |
+| `switch_overlap`: larger gate overdrive of a switching pair | at least 0 | -24.5 | -35.0 | -29.4 | -11.9 | -0.1 | pending |
+| `carry_excursion`: wrong-way move on 127 to 128 (LSB) | at most 0.5 | 0.08 | 0.44 | 0.59 | 0.01 | 0.05 | pending |
+| `settling_with_skew`: binary selects 0.3 ns early or late (ns) | at most 500 | 62.5 | 64.5 | 62.6 | 85.8 | 62.6 | met |
+| `switch_overlap_with_skew` | at least 0 | -19.5 | -36.3 | -33.1 | -8.8 | 3.0 | pending |
+| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.17 | 0.50 | 0.67 | 0.07 | 0.12 | pending |
 
-The specification allows 1.08 V at 105 C, which none of its corners combines. The design's
-own rows hold the linearity bench there on slow and fast devices (`make hot-supply`, schematic,
-2026-12-19):
+`bias_margin` was recomputed from the same run's margin files after the idle clamp load xk1
+was named as a device that carries no current while the clamp is idle. The run itself printed
+the figure with xk1 included (-75 to 44.8 mV).
 
-| Figure | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | Limit |
-|---|---|---|---|
-| DNL magnitude (LSB) | 0.0010 | 0.0003 | at most 0.5 |
-| INL magnitude (LSB) | 0.013 | 0.003 | at most 1 |
-| Array window (mV) | 142 | 76 | at least 50 |
-| Output window (mV) | 15.8 | 120 | at least 50, not met |
-| vref (mV) | 605 | 541 | |
+| At 1.08 V and 105 C | Limit | ss, rppd high | ss, rppd low | ff, rppd low | Status |
+|---|---|---|---|---|---|
+| DNL magnitude (LSB) | at most 0.5 | 0.0100 | 0.0063 | 0.0055 | met |
+| INL magnitude (LSB) | at most 1 | 0.0092 | 0.0059 | 0.0049 | met |
+| Cell margin (mV) | at least 50 | 33.8 | 31.9 | 29.4 | pending |
+| Bias and amplifier margin (mV) | at least 50 | 48.8 | 48.1 | 44.0 | pending |
+| Output window (mV) | at least 50 | 52.4 | 95.7 | 100.6 | met |
 
-The output window on slow devices is not met and stands in `signoff/pending`, with its analysis
-in the design note on the output window at 1.08 V and 105 C.
+Every row not met stands in `signoff/pending` with its best figure. The design notes in
+`doc/failures/` give the causes and the attempts: the margins at 1.08 V and 105 C bind because
+the output window and the array stack share too little headroom there, and the switch overlap
+is bounded by the on switch's static overdrive of about 60 mV on vdrv.
 
-The amplifier's loop gain at low frequency is 76.7, 73.9 and 76.0 dB and its unity-gain
-frequency 7.4, 6.8 and 7.9 MHz at tt, ss_cold and ff_hot (loop bench, worst of codes 0, 128 and
-255).
+| Bias level (mV), same run | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
+|---|---|---|---|---|---|
+| vref | 615 | 551 | 509 | 679 | 562 |
+| vdrv | 756 | 796 | 761 | 700 | 629 |
+| vdd - vdrv | 444 | 284 | 319 | 620 | 451 |
+| LSB | 1.121 | 1.213 | 0.998 | 1.034 | 1.254 |
+
+The amplifier's loop gain at low frequency is 80.4, 79.3, 82.2, 77.7 and 71.9 dB and its
+unity-gain frequency 4.7, 4.6, 4.9, 4.7 and 3.9 MHz at tt, ss_cold, ss_cold_low_res, ff_hot and
+ff_hot_low_supply_high_res (loop bench, worst of codes 0, 128 and 255). The idle supply current
+after power-up from 0 V is printed by the startup bench for codes 0, 170 and 255.
 
 ![DNL and INL of 40 Monte Carlo samples](doc/linearity_monte_carlo.png)
 
-DNL and INL of the 40 Monte Carlo samples at ss_cold, schematic, from the same run. The red line
-is the specification's -0.9 LSB.
+DNL and INL of the 40 Monte Carlo samples at ss_cold, array extracted, from the same run. The
+red line is the specification's -0.9 LSB.
 
 ![The 127 to 128 update at each corner](doc/settling.png)
 
-The 127 to 128 update through the logic at each corner, schematic, from the same run, in LSB
-from the settled output. The grey band is the 0.5 LSB of the settling row. The carry kicks the
-output to about 1.4 LSB above its final value and then to about 0.75 LSB below its starting
-level, within 20 ns of the edge, before the loop settles it. The search reads settled outputs only, once a microsecond.
+The 127 to 128 update through the logic at tt, ss_cold and ff_hot, array extracted, from the
+same run, in LSB from the output at the end of the clock period. The grey band is the 0.5 LSB
+of the settling row. At ff_hot the output is still rising before the edge, and after the step
+it lies about 0.25 LSB above its end-of-period value 300 ns later. This slow tail after the 255
+to 127 step is seen but not yet explained, and no row judges it. The search reads settled outputs once a microsecond.
 
 `make plots` redraws both from the last `signoff run` with `doc/plots.py` (it needs matplotlib).
+
+## The current-cell array
+
+`layout/shim_array.tcl` draws the array in Magic from the kit's device generators, and
+`layout/README.md` describes the placement, routing and extraction. Unary cell ck takes column
+(row + k) mod 16 of every row of a 16 x 16 grid, so it has one unit in each row and each column.
+The binary cells sit on the diagonal in pairs mirrored about the centre, inside a ring of dummy
+units, with a substrate tap under every row. `make layout` prints each cell's centroid offset
+from the centre of the grid:
+
+| Cell | Units | x offset (um) | y offset (um) |
+|---|---|---|---|
+| c1 ... c15 | 16 each | 0 | 0 |
+| cb3 | 8 | 0 | 0 |
+| cb2 | 4 | 0 | 0 |
+| cb1 | 2 | 0 | 0 |
+| cb0 | 1 | -2.5 | -3.6 |
+| spare (dummy) | 1 | 2.5 | 3.6 |
+
+![The drawn array](doc/shim_array.png)
+
+The drawn array, 95.8 um by 130.8 um, from `make layout-png`.
+
+`signoff run signoff/shim_array.toml` on 2026-12-20 passed: no DRC violation in the kit's
+KLayout deck, an LVS match (38 devices and 22 ports after merging), 2056 fF of wiring, and the
+array's own row. The planted layout fault (a unit of cb2 wired into cb1) fails LVS. The whole DAC
+simulates the extraction with each cell's units merged into one line with M, which keeps each
+cell's mismatch that of its unit count. The array's own row holds every drain at 0.55 V and
+compares each unary cell's current with 16 mean unit currents. On the merged netlist it reads
+about 5e-11 LSB, so it checks the wiring. `signoff/shim_array_rc.toml` runs the same row on
+Magic's flat extraction with wire resistance, where the vss drop gives 4.4e-4, 5.5e-4 and
+3.5e-4 LSB at tt, ss_cold and ff_hot against a bound of 0.002 LSB.
 
 ## Using it
 
 You need the `signoff` command, which is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. While the parts in `signoff/pending` are missing, a run ends
 SIGNOFF OPEN and prints them. You also need ngspice 45, Icarus Verilog with d_cosim support in
-ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest.
+ngspice, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3
+with pytest.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and runs the whole DAC at tt through it (settling and function benches) |
+| `make` | builds the logic and the array layout, and runs the whole DAC at tt through the logic (settling and function benches) |
+| `make layout` | draws the array, extracts it and writes the merged netlist into `build/layout/` |
 | `make check` | what CI runs: builds, runs the tests of the measurement code and `signoff run` on each configuration in `signoff/` |
-| `make hot-supply` | linearity at 1.08 V and 105 C, slow and fast process |
+| `make hot-supply` | linearity and margins at 1.08 V and 105 C, slow devices with rppd at both ends and fast devices with rppd low |
 | `make reltol-check` | settling at tt with reltol 1e-5 instead of 1e-4 |
+| `make layout-png` | redraws `doc/shim_array.png` (needs KLayout's Python module) |
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
 
 ### Bench times
 
-Measured on this machine (8 cores), one ngspice thread a run, with `signoff sim` at one corner.
+Times of one run in `signoff run signoff/shim.toml` on 2026-12-20 on this machine (8 cores,
+all busy), one ngspice thread a run, with the array extracted.
 
 | Bench | Analysis | Time a run |
 |---|---|---|
-| linearity | 256 us transient staircase | 83 to 91 s |
-| settling | 4.5 us transient through the logic | 10 s |
-| function | 21.5 us transient through the logic | 40 s |
-| loop | two AC sweeps at each of three codes | 6 s |
+| linearity | operating point and a 256 us transient staircase | 135 to 170 s |
+| settling | 4.5 us transient through the logic | 15 to 18 s |
+| function | 21.5 us transient through the logic | 59 to 71 s |
+| loop | two AC sweeps at each of three codes | 8 to 13 s |
 | supply | 4 us transient | 4 s |
-| startup | three operating points and a 20 us transient | 7 s |
+| startup | three operating points and three 20 us power-ups | 19 to 23 s |
 
-`.ci/run` in a fresh clone took 10 min 24 s and 14 min 39 s of wall time in two runs of the
-same circuit (75 and 106 min of CPU time), almost all of it in `signoff run
-signoff/shim.toml`, and most of that in the 40 Monte Carlo runs of the linearity bench. The
-planted fault reruns the function bench at three corners in 47 to 61 s.
+The extracted array costs little: at tt one linearity run took 165 s on the merged extraction
+and 153 s on the schematic array, run side by side under the same load, with the same DNL and
+INL to 1e-4 LSB. A shorter hold per code does not make the linearity bench much cheaper,
+because most of its time goes into the 255 code changes. At tt a hold of 0.25 us took about
+100 s against about 150 s for 1 us (under a load that varied between the runs), but the DNL read
+0.033 LSB instead of 0.0002 (0.135 LSB at 1.08 V and 105 C), and a hold of 0.5 us read 0.020 LSB. A maximum time step of 250 ns instead of
+50 ns read 0.0046 LSB. The hold stays at 1 us. These were scratch variants of the bench on the
+first cut, not kept in the project.
+
+`signoff run signoff/shim.toml` took 19.5 min of wall time and 127 min of CPU time on
+2026-12-20, most of it in the 48 linearity runs (40 of them the Monte Carlo samples). The
+planted driver fault reruns the function bench at five corners in 84 s. `signoff run
+signoff/shim_array.toml` takes about 35 s and `signoff/shim_array_rc.toml` about 2 min.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `shim_core` and `shim_dac` are the levels above the leaf blocks |
+| `layout/` | the array's Magic script, its extraction script and the merger of parallel devices |
 | `rtl/` | the decoder and update register |
-| `bench/` | ngspice decks, the co-simulation wrapper of the logic, the generator of code stimulus and the measurement scripts |
-| `signoff/` | the configuration, its locked limits and the pending list |
+| `bench/` | ngspice decks, the co-simulation wrapper of the logic, the generators of code stimulus and margin probes, and the measurement scripts |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts and the planted faults |
-| `doc/` | the design review and notes on design failures |
+| `doc/` | the design review, notes on design failures and the datasheet plots |

@@ -104,11 +104,13 @@ A linear gradient cancels inside every unary cell, so the order in which the the
 turns the cells on only has to deal with what remains. What remains of a smooth gradient is the
 saddle term, which weights each cell by the sum of (x - xc)(y - yc) over its units. In pitches
 this sum is 220, 116, 28, -44, -100, -140, -164, -172, -164, -140, -100, -44, 28, 116 and 220 for
-c1 to c15. The order now in `shim_core` (c8, c7, c9, c6, c10, ...) takes the cells in rising
-order of this sum, which adds it up along the ramp to a peak of 864 pitch² times the gradient.
-The order c3, c4, c6, c2, c8, c12, c1, c5, c7, c13, c11, c15, c9, c14, c10 holds that peak to
-123, the least of any order. On the flat extraction with wire resistance at tt it also lowers the
-peak running error from 0.0012 LSB to 0.0003 LSB.
+c1 to c15. An order from the centre outwards (c8, c7, c9, c6, c10, ...), which suits a row
+placement, takes the cells in rising order of this sum and adds it up along the ramp to an
+end-point error of 864 pitch² times the gradient. `shim_core` uses the order c3, c4, c6, c2, c8,
+c12, c1, c5, c7, c13, c11, c15, c9, c14, c10 for t1 to t15, which holds that error to 123, the
+least of any order (a search over every subset of the cells gives the same bound). On the flat
+extraction with wire resistance at tt it also lowers the peak running error from 0.0012 LSB to
+0.0003 LSB.
 
 ## Times of a transient
 
