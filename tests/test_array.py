@@ -1,11 +1,11 @@
 # SHIM array measurement and netlist tests
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from post_helpers import assert_failed, figures_of, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
@@ -31,30 +31,15 @@ def nominal(**changes):
     return currents
 
 
-def run_post(folder, *args, signoff_dir=True):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if signoff_dir:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "bench/post_array.py", *args], cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def assert_failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.strip()
+def run_array(folder, *args, signoff_dir=True):
+    return run_post("post_array.py", folder, *args, signoff_dir=signoff_dir)
 
 
 # cell errors against the mean unit current
 def test_exact_array_reads_zero(tmp_path):
     print("post_array: every cell exact")
     write_currents(tmp_path, nominal())
-    figures = figures_of(run_post(tmp_path, "array_currents.dat"))
+    figures = figures_of(run_array(tmp_path, "array_currents.dat"))
     assert figures["unit_current_ua"] == pytest.approx(1.0, rel=1e-9)
     assert figures["unary_error_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert figures["binary_error_lsb"] == pytest.approx(0.0, abs=1e-9)
@@ -63,7 +48,7 @@ def test_exact_array_reads_zero(tmp_path):
 def test_one_heavy_cell(tmp_path):
     print("post_array: c5 half a unit heavy")
     write_currents(tmp_path, nominal(c5=16.5))
-    figures = figures_of(run_post(tmp_path, "array_currents.dat"))
+    figures = figures_of(run_array(tmp_path, "array_currents.dat"))
     unit = 255.5 / 255
     assert figures["unit_current_ua"] == pytest.approx(unit, rel=1e-6)
     assert figures["unary_error_lsb"] == pytest.approx(16.5 / unit - 16, rel=1e-4)
@@ -74,7 +59,7 @@ def test_one_heavy_cell(tmp_path):
 def test_worst_unary_in_both_orders(tmp_path, light, heavy):
     print(f"post_array: {light} 0.4 light, {heavy} 0.3 heavy")
     write_currents(tmp_path, nominal(**{light: 15.6, heavy: 16.3}))
-    figures = figures_of(run_post(tmp_path, "array_currents.dat"))
+    figures = figures_of(run_array(tmp_path, "array_currents.dat"))
     unit = 254.9 / 255
     assert figures["unary_error_lsb"] == pytest.approx(16 - 15.6 / unit, rel=1e-4)
 
@@ -84,7 +69,7 @@ def test_worst_binary_in_both_orders(tmp_path, light, heavy):
     print(f"post_array: {light} 0.2 light, {heavy} 0.1 heavy")
     weights = {light: BINARY[light] - 0.2, heavy: BINARY[heavy] + 0.1}
     write_currents(tmp_path, nominal(**weights))
-    figures = figures_of(run_post(tmp_path, "array_currents.dat"))
+    figures = figures_of(run_array(tmp_path, "array_currents.dat"))
     unit = 254.9 / 255
     assert figures["binary_error_lsb"] == pytest.approx(BINARY[light] - weights[light] / unit, rel=1e-4)
 
@@ -92,7 +77,7 @@ def test_worst_binary_in_both_orders(tmp_path, light, heavy):
 # refused inputs
 def test_missing_file_fails(tmp_path):
     print("post_array: no file")
-    assert_failed(run_post(tmp_path, "array_currents.dat"))
+    assert_failed(run_array(tmp_path, "array_currents.dat"))
 
 
 def test_missing_cell_fails(tmp_path):
@@ -100,26 +85,26 @@ def test_missing_cell_fails(tmp_path):
     currents = nominal()
     del currents["c9"]
     write_currents(tmp_path, currents)
-    assert_failed(run_post(tmp_path, "array_currents.dat"))
+    assert_failed(run_array(tmp_path, "array_currents.dat"))
 
 
 def test_garbled_file_fails(tmp_path):
     print("post_array: text in a number field")
     path = write_currents(tmp_path, nominal())
     path.write_text(path.read_text().replace("1.6000000000e-05", "oops", 1))
-    assert_failed(run_post(tmp_path, "array_currents.dat"))
+    assert_failed(run_array(tmp_path, "array_currents.dat"))
 
 
 def test_source_current_sign_fails(tmp_path):
     print("post_array: currents of the wrong sign")
     write_currents(tmp_path, {cell: -value for cell, value in nominal().items()})
-    assert_failed(run_post(tmp_path, "array_currents.dat"))
+    assert_failed(run_array(tmp_path, "array_currents.dat"))
 
 
 def test_no_run_folder_fails(tmp_path):
     print("post_array: SIGNOFF_DIR unset")
     write_currents(tmp_path, nominal())
-    assert_failed(run_post(tmp_path, "array_currents.dat", signoff_dir=False))
+    assert_failed(run_array(tmp_path, "array_currents.dat", signoff_dir=False))
 
 
 # merged netlist

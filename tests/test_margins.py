@@ -1,11 +1,10 @@
 # SHIM saturation margin tests
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from post_helpers import assert_failed, figures_of, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -29,21 +28,7 @@ def margins(base=200.0, **changes):
 
 
 def run(folder, *files):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "bench/post_margins.py", *files], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    return result
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def assert_failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.strip()
+    return run_post("post_margins.py", folder, *files)
 
 
 # probes from the cells
@@ -79,7 +64,7 @@ def test_known_margins(tmp_path):
                                                   cell_switch_out=-400, amp_xout=150))
     write_margins(tmp_path / "m255.dat", 255, margins(cell_unit=95, cell_cascode=85, cell_switch_dump=-400,
                                                       cell_switch_out=60, amp_xout=40))
-    result = figures(run(tmp_path, "m0.dat", "m255.dat"))
+    result = figures_of(run(tmp_path, "m0.dat", "m255.dat"))
     assert result == {"unit_margin_mv": 90, "cascode_margin_mv": 80, "switch_margin_mv": 60,
                       "cell_margin_mv": 60, "bias_margin_mv": 40, "output_margin_255_mv": 40}
 
@@ -92,14 +77,14 @@ def test_worst_of_codes_and_devices(tmp_path, order, worst_at):
     write_margins(tmp_path / "m0.dat", 0, margins(**(low if worst_at == 0 else {})))
     write_margins(tmp_path / "m255.dat", 255, margins(**(low if worst_at == 255 else {})))
     result = run(tmp_path, *order)
-    assert figures(result)["bias_margin_mv"] == 12.5
+    assert figures_of(result)["bias_margin_mv"] == 12.5
     assert f"{bias[0]} at code {worst_at}" in result.stderr
 
 
 def test_negative_margin_is_reported(tmp_path):
     write_margins(tmp_path / "m0.dat", 0, margins(cell_cascode=-20))
     write_margins(tmp_path / "m255.dat", 255, margins())
-    assert figures(run(tmp_path, "m0.dat", "m255.dat"))["cell_margin_mv"] == -20
+    assert figures_of(run(tmp_path, "m0.dat", "m255.dat"))["cell_margin_mv"] == -20
 
 
 # refusals

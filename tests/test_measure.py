@@ -1,12 +1,11 @@
 # SHIM measurement tests
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from post_helpers import assert_failed, clock, figures_of, run_post, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -16,40 +15,6 @@ from shim_measure import (MeasureError, decode_updates, linearity, loop_figures,
 
 LSB = 1.2e-3
 OFFSET = 0.3
-
-
-# write and run helpers
-def write_wrdata(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(f"{name:<15}" for name in names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value: .8e}" for value in row) + "\n")
-    return path
-
-
-def run_post(script, folder, *args, signoff_dir=True):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if signoff_dir:
-        env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, f"bench/{script}", *args], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    return result
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-def assert_failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.strip()
 
 
 # transfer curve with chosen DNL at chosen codes
@@ -68,16 +33,6 @@ def sweep_codes():
 VDD = 1.2
 PERIOD = 100
 RAMP_NS = 40
-
-
-def clock(phase):
-    if 50 <= phase <= 53:
-        return VDD * (phase - 50) / 3
-    if 53 < phase < 80:
-        return VDD
-    if 80 <= phase <= 83:
-        return VDD * (83 - phase) / 3
-    return 0.0
 
 
 def transient(codes, targets, before=0.2, ramp_ns=RAMP_NS):

@@ -1,11 +1,10 @@
 # SHIM switching figure tests
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from post_helpers import assert_failed, clock, figures_of, run_post, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -23,48 +22,11 @@ CELL = 0.4
 THRESHOLD = 0.3
 
 
-# write and run helpers
-def write_wrdata(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(f"{name:<15}" for name in names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value: .8e}" for value in row) + "\n")
-    return path
-
-
-def run_post(folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    print(f"running post_switching.py {' '.join(args)}")
-    return subprocess.run([sys.executable, "bench/post_switching.py", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-def assert_failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.strip()
+def run_switching(folder, *args):
+    return run_post("post_switching.py", folder, *args)
 
 
 # clocked record of the settling sequence, 1 ns a sample, clock through mid-rail at 51.5 ns
-def clock(phase):
-    if 50 <= phase <= 53:
-        return VDD * (phase - 50) / 3
-    if 53 < phase < 80:
-        return VDD
-    if 80 <= phase <= 83:
-        return VDD * (83 - phase) / 3
-    return 0.0
-
-
 def level(code):
     return OFFSET + code * LSB
 
@@ -228,7 +190,7 @@ def test_switch_overlap_refuses():
 @pytest.mark.parametrize("names", [["t8", "b0"], ["b0", "t8"]])
 def test_post_switching(tmp_path, names):
     write_records(tmp_path, {name: PAIRS[name] for name in names})
-    figures = figures_of(run_post(tmp_path, "switching.dat"))
+    figures = figures_of(run_switching(tmp_path, "switching.dat"))
     assert figures == pytest.approx({"switch_overlap_mv": -50.0, "carry_excursion_lsb": 0.7, "vdrv_sag_mv": 50.0,
                                      "vdrv_carry_sag_mv": 10.0}, abs=1e-4)
 
@@ -236,7 +198,7 @@ def test_post_switching(tmp_path, names):
 @pytest.mark.parametrize("sags", [(0.05, 0.01), (0.01, 0.05)])
 def test_post_switching_sags(tmp_path, sags):
     write_records(tmp_path, PAIRS, sags=sags)
-    figures = figures_of(run_post(tmp_path, "switching.dat"))
+    figures = figures_of(run_switching(tmp_path, "switching.dat"))
     assert figures["vdrv_sag_mv"] == pytest.approx(50.0, abs=1e-4)
     assert figures["vdrv_carry_sag_mv"] == pytest.approx(sags[1] * 1e3, abs=1e-4)
 
@@ -244,7 +206,7 @@ def test_post_switching_sags(tmp_path, sags):
 def test_post_switching_worse_pair_first(tmp_path):
     pairs = {"t8": (3, THRESHOLD + CELL + 0.01, 352), "b0": (1, THRESHOLD + CELL - 0.03, 152)}
     write_records(tmp_path, pairs)
-    result = run_post(tmp_path, "switching.dat")
+    result = run_switching(tmp_path, "switching.dat")
     assert figures_of(result)["switch_overlap_mv"] == pytest.approx(-30.0, abs=1e-4)
     assert "pair b0" in result.stderr
 
@@ -252,7 +214,7 @@ def test_post_switching_worse_pair_first(tmp_path):
 def test_post_switching_clean_pairs(tmp_path):
     pairs = {"t8": (3, VDRV, 352), "b0": (1, VDRV, 152)}
     write_records(tmp_path, pairs)
-    assert figures_of(run_post(tmp_path, "switching.dat"))["switch_overlap_mv"] == pytest.approx(100.0, abs=1e-4)
+    assert figures_of(run_switching(tmp_path, "switching.dat"))["switch_overlap_mv"] == pytest.approx(100.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("case", ["no carry", "missing column", "short record", "no pairs"])
@@ -265,12 +227,12 @@ def test_post_switching_refuses(tmp_path, case):
         write_records(tmp_path, PAIRS, short=True)
     else:
         write_records(tmp_path, {})
-    assert_failed(run_post(tmp_path, "switching.dat"))
+    assert_failed(run_switching(tmp_path, "switching.dat"))
 
 
 def test_post_switching_missing_and_garbled_files(tmp_path):
     write_records(tmp_path, PAIRS)
-    assert_failed(run_post(tmp_path, "none.dat"))
-    assert_failed(run_post(tmp_path, "switching.dat", "--steps", "none.dat"))
+    assert_failed(run_switching(tmp_path, "none.dat"))
+    assert_failed(run_switching(tmp_path, "switching.dat", "--steps", "none.dat"))
     (tmp_path / "bad.dat").write_text("time clk vdrv\n0 0.1 0.2\n1e-9 0.1 garbled\n")
-    assert_failed(run_post(tmp_path, "bad.dat"))
+    assert_failed(run_switching(tmp_path, "bad.dat"))
