@@ -111,9 +111,13 @@ red line is the specification's -0.9 LSB.
 
 The 127 to 128 update through the logic at tt, ss_cold and ff_hot, array extracted, from the
 same run, in LSB from the output at the end of the clock period. The grey band is the 0.5 LSB
-of the settling row. At ff_hot the output is still rising before the edge, and after the step
-it lies about 0.25 LSB above its end-of-period value 300 ns later. This slow tail after the 255
-to 127 step is seen but not yet explained, and no row judges it. The search reads settled outputs once a microsecond.
+of the settling row. After the large 255 to 127 step one microsecond earlier, vout swings
+slowly by about 2 to 3 mV (2 to 3 LSB) at tt and ff_hot: it rises for 0.5 us and falls back
+before the 127 to 128 edge, so at ff_hot the output is still moving at the edge and lies about
+0.25 LSB above its end-of-period value 300 ns after it. vdrv recovers from the step within
+0.5 us without ringing. The swing is seen in the settling bench's records but not yet traced to
+its cause, and no row judges it; the bias's follower and clamp loops have no stability row yet
+(see `signoff/pending`). The search reads settled outputs once a microsecond.
 
 `make plots` redraws both from the last `signoff run` with `doc/plots.py` (it needs matplotlib).
 
