@@ -85,8 +85,8 @@ the figure with xk1 included (-75 to 44.8 mV).
 | Bias and amplifier margin (mV) | at least 50 | 48.8 | 48.1 | 44.0 | pending |
 | Output window (mV) | at least 50 | 52.4 | 95.7 | 100.6 | met |
 
-Every row not met stands in `signoff/pending` with its best figure. The design notes in
-`doc/failures/` give the causes and the attempts: the margins at 1.08 V and 105 C bind because
+Every row not met stands in `signoff/pending` with its best figure. The design notes on the
+bias levels, the driver and the output window give the causes and the attempts: the margins at 1.08 V and 105 C bind because
 the output window and the array stack share too little headroom there, and the switch overlap
 is bounded by the on switch's static overdrive of about 60 mV on vdrv.
 
@@ -124,7 +124,7 @@ its cause, and no row judges it; the bias's follower and clamp loops have no sta
 ## The current-cell array
 
 `layout/shim_array.tcl` draws the array in Magic from the kit's device generators, and
-`layout/README.md` describes the placement, routing and extraction. Unary cell ck takes column
+the notes on the array layout beside it describe the placement, routing and extraction. Unary cell ck takes column
 (row + k) mod 16 of every row of a 16 x 16 grid, so it has one unit in each row and each column.
 The binary cells sit on the diagonal in pairs mirrored about the centre, inside a ring of dummy
 units, with a substrate tap under every row. `make layout` prints each cell's centroid offset
