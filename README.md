@@ -196,7 +196,10 @@ because most of its time goes into the 255 code changes. At tt a hold of 0.25 us
 first cut, not kept in the project.
 
 `signoff run signoff/shim.toml` took 19.5 min of wall time and 127 min of CPU time on
-2026-12-20, most of it in the 48 linearity runs (40 of them the Monte Carlo samples). The
+2026-12-20, most of it in the 48 linearity runs (40 of them the Monte Carlo samples). `.ci/run`
+in a fresh clone of the same circuit took 35 min for `make check` (2080 s), while another
+simulation job of one to two ngspice runs shared the machine, so it sits near the 30 minutes
+that CI aims at and above it under load. The
 planted driver fault reruns the function bench at five corners in 84 s. `signoff run
 signoff/shim_array.toml` takes about 35 s and `signoff/shim_array_rc.toml` about 2 min.
 
