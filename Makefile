@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac layout layout-png check test signoff hot-supply reltol-check plots clean
+.PHONY: all logic dac layout layout-png check test signoff hot-supply reltol-check gradient plots clean
 
 all: dac
 
@@ -29,7 +29,7 @@ build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
 layout: build/layout/shim_array_merged.spice
 
 build/layout/shim_array.gds: layout/shim_array.tcl
-	rm -f $@ build/layout/centroids.txt
+	rm -f $@ build/layout/centroids.txt build/layout/placement.txt
 	mkdir -p build/layout
 	$(MAGIC) layout/shim_array.tcl < /dev/null > build/layout/draw.log 2>&1
 	test -s $@ || { tail -20 build/layout/draw.log; exit 1; }
@@ -66,6 +66,11 @@ hot-supply: $(STIMULUS) bench/margins.ctl
 # settling at tt with a tenth of the sign-off reltol
 reltol-check: logic $(STIMULUS)
 	signoff sim bench/reltol.toml settling --corner tt --out build/reltol_check
+
+# INL under a 1 mV threshold gradient, drawn and row-by-row placements, from the model at tt
+gradient: layout
+	signoff sim signoff/shim.toml model --corner tt --out build/gradient
+	$(PYTHON) model/gradient_inl.py build/gradient/spec/model/tt/shim_model_params.txt
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:

@@ -64,6 +64,7 @@ def write_staircase():
     print(f"bench/linearity_staircase.inc: {len(lines)} lines")
 
 
-for name, codes in SEQUENCES.items():
-    write(name, codes)
-write_staircase()
+if __name__ == "__main__":
+    for name, codes in SEQUENCES.items():
+        write(name, codes)
+    write_staircase()

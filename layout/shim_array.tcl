@@ -296,6 +296,16 @@ puts $table [join $lines \n]
 close $table
 puts [join $lines \n]
 
+# write the placement map for the model
+set table [open placement.txt w]
+puts $table "row column cell"
+for {set row 0} {$row < $size} {incr row} {
+    for {set column 0} {$column < $size} {incr column} {
+        puts $table "$row $column [cell_at $row $column]"
+    }
+}
+close $table
+
 # write the cells and the GDS
 select top cell
 writeall force shim_array shim_unit shim_cascode
