@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac layout layout-png check test signoff hot-supply reltol-check plots clean
+.PHONY: all logic dac layout layout-png flow check test signoff hot-supply reltol-check plots clean
 
 all: dac
 
@@ -44,6 +44,10 @@ build/layout/shim_array_merged.spice: build/layout/shim_array.gds layout/extract
 # picture of the drawn array for the datasheet (needs KLayout's Python module)
 layout-png: build/layout/shim_array.gds
 	$(KLAYOUT_PYTHON) doc/array_png.py build/layout/shim_array.gds doc/shim_array.png
+
+# the logic through the stock OpenROAD flow, two cores
+flow:
+	bash flow/run_flow.sh build/flow
 
 # run the whole DAC at the typical corner through the logic
 dac: logic layout $(STIMULUS) bench/margins.ctl
