@@ -51,7 +51,7 @@ Monte Carlo row uses 40 fixed-seed samples of the kit's mismatch models.
 | Power-up to 0.5 LSB (us) | at most 20 | 5.34 | 5.50 | 5.76 | 5.49 | 5.67 | met |
 | Supply current (mA) | at most 0.9 | 0.526 | | | | | met |
 | Wrong steps through the logic | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Model agreement, model search, logic bench, reset test, flow slack and violations | | | | | | | not built, pending |
+| Model agreement, model search, logic bench, reset test | | | | | | | not built, pending |
 
 The stretch rows (DNL 0.25 LSB, INL 0.5 LSB) are met on nominal devices by the same figures.
 Over the 40 Monte Carlo samples at ss_cold the most negative DNL is -0.68 LSB and the largest
@@ -121,6 +121,26 @@ its cause, and no row judges it; the bias's follower and clamp loops have no sta
 
 `make plots` redraws both from the last `signoff run` with `doc/plots.py` (it needs matplotlib).
 
+### The logic in the stock flow
+
+`make flow` takes `shim_logic` (19 registers and 24 other cells after synthesis) through the kit's
+stock OpenROAD flow, from Verilog to GDS on a die of 160 um by 160 um, in about 2 minutes on two
+cores. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
+together, with every delay derated by 5 %. Inputs and outputs may use a fifth of the 1 us period,
+and their least delay is zero, so the flow adds 12 hold delay cells behind the inputs. Figures from
+`signoff sim signoff/shim.toml flow` on 2026-12-20, read from the flow's finish metrics, its
+per-corner slack report and its detailed-route report:
+
+| Figure | Limit | slow | fast | Judged | Status |
+|---|---|---|---|---|---|
+| Setup slack (ns) | at least 0 | 797.80 | 799.08 | 797.80 | met |
+| Hold slack (ns) | at least 0 | 0.360 | 0.152 | 0.152 | met |
+| Routing and design-rule violations | 0 | | | 0 | met |
+
+The violations are the router's DRC markers, nets that break the antenna rule, and pins over the
+libraries' slew, capacitance and fanout limits. The router's own rules stand in for a DRC deck:
+no KLayout DRC or LVS runs on the flow's GDS.
+
 ## The current-cell array
 
 `layout/shim_array.tcl` draws the array in Magic from the kit's device generators, and
@@ -158,13 +178,14 @@ Magic's flat extraction with wire resistance, where the vss drop gives 4.4e-4, 5
 You need the `signoff` command, which is the project's sign-off. Only a run whose last line is
 SIGNOFF PASS is signed off. While the parts in `signoff/pending` are missing, a run ends
 SIGNOFF OPEN and prints them. You also need ngspice 45, Icarus Verilog with d_cosim support in
-ngspice, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3
-with pytest.
+ngspice, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts
+under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and the array layout, and runs the whole DAC at tt through the logic (settling and function benches) |
 | `make layout` | draws the array, extracts it and writes the merged netlist into `build/layout/` |
+| `make flow` | takes the logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make check` | what CI runs: builds, runs the tests of the measurement code and `signoff run` on each configuration in `signoff/` |
 | `make hot-supply` | linearity and margins at 1.08 V and 105 C, slow devices with rppd at both ends and fast devices with rppd low |
 | `make reltol-check` | settling at tt with reltol 1e-5 instead of 1e-4 |
@@ -185,6 +206,7 @@ all busy), one ngspice thread a run, with the array extracted.
 | loop | two AC sweeps at each of three codes | 8 to 13 s |
 | supply | 4 us transient | 4 s |
 | startup | three operating points and three 20 us power-ups | 19 to 23 s |
+| flow | the stock OpenROAD flow from Verilog to GDS, two cores | 105 to 120 s |
 
 The extracted array costs little: at tt one linearity run took 165 s on the merged extraction
 and 153 s on the schematic array, run side by side under the same load, with the same DNL and
@@ -210,6 +232,7 @@ signoff/shim_array.toml` takes about 35 s and `signoff/shim_array_rc.toml` about
 | `cells/` | one SPICE subcircuit a block; `shim_core` and `shim_dac` are the levels above the leaf blocks |
 | `layout/` | the array's Magic script, its extraction script and the merger of parallel devices |
 | `rtl/` | the decoder and update register |
+| `flow/` | the logic's flow configuration, constraints and run script |
 | `bench/` | ngspice decks, the co-simulation wrapper of the logic, the generators of code stimulus and margin probes, and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts and the planted faults |
