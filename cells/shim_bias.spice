@@ -84,8 +84,11 @@ xko ka pbias vdd vdd sg13_lv_pmos w=6u l=2u
 xk2 pptat ka vdd vdd sg13_lv_pmos w=4u l=1u
 
 * bypass
-* vref: 0.6 pF beside the amplifier's input
+* vref: 5.4 pF beside the amplifier's input
+* The vref pole also holds the low-supply clamp's phase margin: vref and ltop move together at
+* the comparator, so this capacitor slows the clamp's four-copy path and leaves the one-copy lift
+* to cross unity. Below about 2.5 pF the margin falls under 45 deg at 1.08 V and 105 C.
 * vdrv: 15 pF holds the drivers' supply through a carry, when up to 31 unit switch gates charge at once
-xcvr vref vss cap_cmim w=20u l=20u
+xcvr vref vss cap_cmim w=60u l=60u
 xcvd vdrv vss cap_cmim w=100u l=100u
 .ends shim_bias

@@ -115,9 +115,30 @@ of the settling row. After the large 255 to 127 step one microsecond earlier, vo
 slowly by about 2 to 3 mV (2 to 3 LSB) at tt and ff_hot: it rises for 0.5 us and falls back
 before the 127 to 128 edge, so at ff_hot the output is still moving at the edge and lies about
 0.25 LSB above its end-of-period value 300 ns after it. vdrv recovers from the step within
-0.5 us without ringing. The swing is seen in the settling bench's records but not yet traced to
-its cause, and no row judges it; the bias's follower and clamp loops have no stability row yet
-(see `signoff/pending`). The search reads settled outputs once a microsecond.
+0.5 us without ringing. At tt the swing comes from the reference follower loop: the step
+knocks the unit gate by 1 to 3 mV through the amplifier's bias line vbamp, and the loop (51.7
+deg) pulls it back with one overshoot over about a microsecond. The gate reaches vout through
+vref, by the fixed mirror copy into vref's resistor, and through vbn to the array. Since vref
+carries 5.4 pF, the swing's second lobe is about 1.3 mV at tt, down from 2.1 mV; ff_hot was not
+traced again, and no row judges the swing. The search reads settled outputs once a microsecond.
+
+The bias generator's two loops have their own bench (`bias_loops`). Each loop gain is the
+return ratio between two of its nodes, -z12 z21 / (z11 z22), from AC test currents into the
+flattened inner nodes, so the cell needs no break. It agrees within 0.3 deg with a
+voltage and current injection at a break drawn into a copy of the cell (follower at tt,
+clamp at ff, 1.08 V and 105 C). The clamp draws current
+only at 1.08 V and 105 C, where the bench judges it; elsewhere its loop gain peaks below 0.03.
+
+| Bias loop | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
+|---|---|---|---|---|---|---|
+| Follower phase margin (deg) | at least 45 | 51.7 | 56.6 | 55.3 | 47.4 | 52.2 |
+| Follower unity gain (MHz) | | 1.76 | 2.32 | 2.30 | 1.26 | 1.01 |
+| Clamp peak loop gain, idle | at most 0.5 | 0.009 | 0.013 | 0.001 | 0.026 | |
+| Clamp phase margin (deg), at 1.08 V and 105 C | at least 45 | 61.2 | 64.1 | 64.7 | 58.7 | 62.2 |
+| Clamp unity gain (MHz), at 1.08 V and 105 C | | 5.1 | 4.8 | 4.8 | 5.4 | 5.0 |
+
+At 1.08 V and 105 C the follower's margin is 53.8, 53.4 and 51.9 deg on ss, ss with rppd low
+and ff. The vref capacitor sets the clamp's margin: with 0.6 pF it was 35.7 to 41.3 deg there.
 
 `make plots` redraws both from the last `signoff run` with `doc/plots.py` (it needs matplotlib).
 
