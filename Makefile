@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac layout layout-png check test signoff hot-supply reltol-check plots clean
+.PHONY: all logic dac layout layout-png check test signoff hot-supply reltol-check crossed plots clean
 
 all: dac
 
@@ -66,6 +66,23 @@ hot-supply: $(STIMULUS) bench/margins.ctl
 # settling at tt with a tenth of the sign-off reltol
 reltol-check: logic $(STIMULUS)
 	signoff sim bench/reltol.toml settling --corner tt --out build/reltol_check
+
+# short benches at every crossed corner, linearity where a margin binds, three runs at a time
+CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' bench/crossed_corners.toml)
+CROSSED_LINEARITY := ff_hot_low_supply_bcs ff_hot_low_supply_wcs ss_cold_low_supply_bcs ss_cold_low_supply_wcs \
+	ss_hot_low_supply_bcs ss_hot_low_supply_wcs sf_hot_low_supply fs_hot_low_supply
+
+crossed: logic layout $(STIMULUS) bench/margins.ctl
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	{ for corner in $(CROSSED_LINEARITY); do echo crossed linearity $$corner; done; \
+	  for corner in $(CROSSED_CORNERS); do \
+	    for bench in startup settling loop supply; do echo crossed $$bench $$corner; done; \
+	    echo crossed_array array $$corner; \
+	  done; } | \
+	xargs -P 3 -L 1 sh -c 'signoff sim bench/$$0.toml $$1 --corner $$2 --samples 0 -j 1 --out build/crossed/$$2_$$1 \
+	  > build/crossed/$$2_$$1.log 2>&1; echo "$$2 $$1 $$?"' | tee build/crossed/exits.txt
+	$(PYTHON) bench/crossed_table.py build/crossed | tee build/crossed/table.md
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:
