@@ -69,8 +69,9 @@ reltol-check: logic $(STIMULUS)
 
 # short benches at every crossed corner, linearity where a margin binds, three runs at a time
 CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' bench/crossed_corners.toml)
-CROSSED_LINEARITY := ff_hot_low_supply_bcs ff_hot_low_supply_wcs ss_cold_low_supply_bcs ss_cold_low_supply_wcs \
-	ss_hot_low_supply_bcs ss_hot_low_supply_wcs sf_hot_low_supply fs_hot_low_supply
+CROSSED_LINEARITY := ff_hot_low_supply_bcs ff_hot_low_supply_wcs ff_cold_low_supply_bcs ff_cold_low_supply_wcs \
+	ss_cold_low_supply_bcs ss_cold_low_supply_wcs ss_hot_low_supply_bcs ss_hot_low_supply_wcs \
+	sf_hot_low_supply fs_hot_low_supply
 
 crossed: logic layout $(STIMULUS) bench/margins.ctl
 	rm -rf build/crossed
@@ -82,7 +83,7 @@ crossed: logic layout $(STIMULUS) bench/margins.ctl
 	  done; } | \
 	xargs -P 3 -L 1 sh -c 'signoff sim bench/$$0.toml $$1 --corner $$2 --samples 0 -j 1 --out build/crossed/$$2_$$1 \
 	  > build/crossed/$$2_$$1.log 2>&1; echo "$$2 $$1 $$?"' | tee build/crossed/exits.txt
-	$(PYTHON) bench/crossed_table.py build/crossed | tee build/crossed/table.md
+	$(PYTHON) bench/crossed_table.py build/crossed > build/crossed/table.md; status=$$?; cat build/crossed/table.md; exit $$status
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:

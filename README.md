@@ -168,6 +168,7 @@ with pytest.
 | `make check` | what CI runs: builds, runs the tests of the measurement code and `signoff run` on each configuration in `signoff/` |
 | `make hot-supply` | linearity and margins at 1.08 V and 105 C, slow devices with rppd at both ends and fast devices with rppd low |
 | `make reltol-check` | settling at tt with reltol 1e-5 instead of 1e-4 |
+| `make crossed` | the short bench of each block at every crossing of process, supply, temperature and passive ends, and linearity where a margin binds, into `build/crossed/` (see Crossed corners) |
 | `make layout-png` | redraws `doc/shim_array.png` (needs KLayout's Python module) |
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
