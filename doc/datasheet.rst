@@ -179,17 +179,80 @@ The drawn array
 
 .. image:: shim_array.png
 
-ARRAY_TEXT
+The current-cell array is drawn in Magic from the kit's device generators
+(``layout/shim_array.tcl``). Unary cell ck takes column (row + k) mod 16 of every row of a 16 by
+16 grid, so it has one unit in each row and each column and a linear gradient cancels inside
+it. The binary cells sit on the diagonal in pairs mirrored about the centre, inside a ring of
+dummy units, with a substrate tap under every row. The array measures 95.8 um by 130.8 um.
+
+ARRAY_FIGURES
 
 Using the model
 ---------------
 
-MODEL_TEXT
+``model/shim_dac_model.sv`` is a real-number model of the whole DAC for your chip-level
+simulations. ``shim_dac_model`` has the logic's ports and a real output, so you can put it where
+``shim_logic`` and ``shim_dac`` sit together:
+
+.. code-block:: systemverilog
+
+    shim_dac_model tuning_dac (.clk(clk), .rst_n(rst_n), .code(code), .vout(vtune));
+
+The model registers the selects on the rising clock edge as the logic does, sums the selected
+cell currents and gives
+
+    vout = vref + vos + rf x I
+
+with the output stepping through the loop as two poles set by the loop's unity-gain frequency
+and phase margin. The timescale is 1 ns / 1 ps. The model reads its parameters at time 0 from
+a text file of names and values, ``shim_model_params.txt`` in the working folder by default or
+the file given by ``+shim_params=FILE``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+   * - vref
+     - V
+     - reference level at the amplifier's input
+   * - vos
+     - V
+     - amplifier offset with no cell current
+   * - rf
+     - ohm
+     - feedback resistor less the loop's own gain error
+   * - unity_hz, phase_margin_deg
+     - Hz, deg
+     - loop gain at code 128
+   * - gm_id
+     - 1/V
+     - gm/Id of the array's units, for gradients
+   * - i_t1 ... i_t15, i_b0 ... i_b3
+     - A
+     - the current that each select adds
+
+The model bench writes this file for a corner from block runs of the transistors
+(``signoff sim signoff/shim.toml model --corner CORNER`` leaves it in the run folder as
+``shim_model_params.txt``). A missing file, an unknown name or a missing value stops the
+simulation with ``$fatal``. To see the effect of a threshold gradient, give the placement map
+(``+shim_placement=FILE``, lines of row, column and select index, which the model bench builds
+from the drawn map) with ``+gradient_x_mv`` and ``+gradient_y_mv``, in mV from one edge of the
+array to the other.
+
+MODEL_FIGURES
 
 Using the logic
 ---------------
 
-LOGIC_TEXT
+``rtl/shim_logic.sv`` is synthesisable SystemVerilog: a thermometer decode of code[7:4] and
+a register of every select on the rising clock edge, with an asynchronous active-low reset that
+turns every cell off. Keep the selects' wires to ``shim_dac`` short and equal: each select
+drives one driver gate, and the settling rows were run with the binary selects 0.3 ns early and
+late against the thermometer selects.
+
+LOGIC_FIGURES
 
 Limits of this release
 ----------------------

@@ -142,6 +142,65 @@ and ff. The vref capacitor sets the clamp's margin: with 0.6 pF it was 35.7 to 4
 
 `make plots` redraws both from the last `signoff run` with `doc/plots.py` (it needs matplotlib).
 
+### The real-number model
+
+`model/shim_dac_model.sv` models the whole DAC for a chip's own simulations. `shim_dac_model`
+has the logic's ports (clk, rst_n, code[7:0]) and vout as a real, and `shim_analog_model` inside
+it turns the registered selects into vout:
+
+    vout = vref + vos + rf x (sum of the selected cells' currents)
+
+and steps the output through the loop as two poles, which it derives from the loop's unity-gain
+frequency and phase margin (L(s) = wa / (s (1 + s/p2)), closed on itself). It reads its
+parameters at time 0 from a file of names and values (`+shim_params=FILE`). Each value comes
+from a block run at the corner in question: each select's cell current through its on switch
+into vg held at vref, vref, the amplifier's offset and its transresistance rf (Rf less the loop's
+own gain error, fitted over the full-scale current), the loop's unity-gain frequency and phase
+margin at code 128, and the units' gm/Id. `+shim_placement=FILE` with `+gradient_x_mv` and
+`+gradient_y_mv` adds a linear threshold gradient across the array (mV from one edge to the
+other), applied to each unit through the drawn map that `make layout` writes.
+
+The `model` bench (`bench/model_bench.py`, a command bench) makes those block runs through
+signoff's header and netlists, writes the parameter file, runs the whole DAC on transistors on
+the 32-code ramp 112 to 143 (1 us a code), runs the model on the same ramp in Icarus, and prints
+`error_lsb`, the largest magnitude of model minus transistors in LSB of the transistors' own end
+points. It also runs the model on the function bench's search sequence and prints
+`wrong_steps` by the same 0.1 LSB rule.
+
+MODEL_RESULTS
+
+`make gradient` gives the INL of the model under a 1 mV threshold gradient for the drawn
+placement and for a plain row-by-row placement of the same cells (each unary cell in one row,
+the binary cells in the last row), with the parameters of a model run at tt. Diagonal means
+1 mV in x and 1 mV in y together. From the model:
+
+| 1 mV gradient | Drawn placement | Row-by-row placement |
+|---|---|---|
+| x | 0.0007 | 0.0425 |
+| y | 0.0007 | 0.6046 |
+| diagonal | 0.0013 | 0.5990 |
+
+INL magnitude in LSB (end-point), from the model with parameters of `make gradient` at tt on
+2026-12-20 (schematic with the array extracted).
+
+A linear gradient cancels inside every unary cell of the drawn array, because each has one unit
+in every row and every column, and what remains comes from the binary cells on the diagonal.
+
+### The logic's own benches
+
+The `logic` bench runs two Icarus testbenches on `rtl/shim_logic.sv` with the model behind it,
+its parameters from block runs at tt. `bench/shim_logic_tb.sv` drives a search-shaped sequence
+(coarse steps, a bisection onto mid-scale, single codes across the 127 to 128 carry with holds
+and reversals, and every lower carry up and down, 90 updates), and after every update checks the
+registered selects against its own decode (code / 16 ones from the first thermometer select,
+code % 16 on the binary selects) and the model's settled output against the way the code moved.
+It prints `failures`. `bench/shim_reset_tb.sv` asserts reset with the clock and code unknown,
+clocks with the code unknown, then releases reset with a known code, and counts every output
+bit (and the model's output) that is ever unknown from the assertion on. It prints
+`unknown_outputs`.
+
+LOGIC_RESULTS
+
 ### The logic in the stock flow
 
 `make flow` takes `shim_logic` (19 registers and 24 other cells after synthesis) through the kit's
