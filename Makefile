@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac layout layout-png flow check test signoff hot-supply reltol-check crossed gradient plots clean
+.PHONY: all logic dac layout layout-png flow check test signoff hot-supply reltol-check crossed gradient noise plots clean
 
 all: dac
 
@@ -93,6 +93,11 @@ crossed: logic layout $(STIMULUS) bench/margins.ctl
 	xargs -P 3 -L 1 sh -c 'signoff sim bench/$$0.toml $$1 --corner $$2 --samples 0 -j 1 --out build/crossed/$$2_$$1 \
 	  > build/crossed/$$2_$$1.log 2>&1; echo "$$2 $$1 $$?"' | tee build/crossed/exits.txt
 	$(PYTHON) bench/crossed_table.py build/crossed > build/crossed/table.md; status=$$?; cat build/crossed/table.md; exit $$status
+
+# output noise at code 128 at every corner, an estimate from .noise on the held code
+noise: layout
+	for corner in tt ss_cold ss_cold_low_res ff_hot; do \
+	  signoff sim bench/noise.toml noise --corner $$corner --out build/noise_$$corner || exit 1; done
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:
