@@ -7,7 +7,8 @@ a case that broke the plan, with the fix taken and the run that now covers it. F
 come from a second reading of the plan, and findings 14 to 18 were met while the first circuit
 was built. Findings 19 to 25 come from a reading of the first cut run at points that the locked
 corners did not visit (rppd at the other end of its spread from the MOS corner, 1.08 V at 105 C,
-and the settling deck with inner nodes saved), and from drawing the array. No limit of the
+and the settling deck with inner nodes saved), and from drawing the array. Findings 26 to 28 come from the stability bench of the bias loops,
+the model bench and the runs at crossed corners. No limit of the
 specification was eased for any of them.
 
 Runs are named by their command. Unless a row says otherwise, they are schematic runs of
@@ -187,8 +188,7 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
      - serious
      - Third attempt: levels that follow the stack, a clamp that lowers them at low supply and
        high temperature, and a wider output PMOS (see the note on the output window).
-     - ``output_window_hot_supply``. Not met after three attempts (pending, best figure in the
-       note).
+     - ``output_window_hot_supply``, met at 52.4 mV on the third attempt.
    * - 25
      - The array was not drawn, so no row saw its wiring.
      - serious
@@ -199,3 +199,30 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
      - ``signoff/shim_array.toml`` (DRC, LVS, extraction, the cell error row and the layout
        fault), ``signoff/shim_array_rc.toml`` (the same row on the flat extraction with wire
        resistance), and every row of ``signoff/shim.toml`` on the extracted array.
+   * - 26
+     - The bias generator's reference follower and low-supply clamp are feedback loops, and no
+       bench showed their stability. At 1.08 V and 105 C the clamp loop had no dominant pole and
+       a phase margin of 35.7 to 41.3 deg.
+     - serious
+     - The vref bypass grew from 0.6 pF to 5.4 pF, which slows the clamp's four-copy path so
+       that its one-copy lift crosses unity (clamp 58.7 deg or more). The follower keeps its
+       4.5 pF pin capacitor (47.4 deg or more).
+     - ``bias_loops`` bench: ``follower_phase_margin`` at every corner and at 1.08 V, 105 C,
+       ``clamp_phase_margin`` at 1.08 V, 105 C, ``clamp_idle`` elsewhere.
+   * - 27
+     - The first parameters of the real-number model put it 0.93 LSB off the transistors at tt:
+       cell currents read with the drains at vref were 0.64 % high, and the loop's AC gain
+       overstated its static gain (see the note on the model parameters).
+     - serious
+     - Cell currents through each select's own driver and switch into vg held at vref, and a
+       transresistance fitted to the bias and amplifier over the full-scale current.
+     - ``model_agreement`` and ``model_search`` at every corner.
+   * - 28
+     - The locked corners pair the supply and temperature ends in two ways only. At the
+       crossings (slow and fast devices at either supply and temperature end, passives at either
+       end, and the skewed device corners) the switch overlap reached -39.2 mV (ss, -40 C,
+       1.32 V, passives wcs) and the bias margin 43.7 mV (fs, 105 C, 1.08 V), beyond the figures
+       of the locked corners. No block stopped working.
+     - minor
+     - Listed with the rows that they belong to (see the guide to the crossed corners).
+     - ``make crossed``, outside CI.
