@@ -2,9 +2,10 @@
 .subckt shim_bias vdd vss iref vbn vbc vbamp vref vdrv
 
 * reference
-* 10 units under 10 cascodes at the unit density, so the reference drain sits where the unit
-* drains sit and the mirror ratio holds at every corner
-xrefc iref vbc sref vss sg13_lv_nmos w=2u l=1u m=10
+* 10 units under 12 cascodes. The cascodes run at five sixths of the unit density, so the
+* reference drain sits 14 to 25 mV above the unit drains and the reference unit keeps 50 mV out
+* of triode at 1.08 V and 105 C, where the unit drains cannot. The span loses about 0.5%.
+xrefc iref vbc sref vss sg13_lv_nmos w=2u l=1u m=12
 xref sref gate vss vss sg13_lv_nmos w=4u l=2u m=10
 * The unit gate is only 0.14 V on fast devices at 105 C, below what the reference cascode and
 * unit need in series, so a follower lifts the pin one gate-source voltage above it. The pin
@@ -29,8 +30,9 @@ xpd pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
 * 5 uA flows and rises with temperature as the stack's Vdsat does
 xb pxd vbn px vss sg13_lv_nmos w=4u l=2u m=40
 xrp px vss vss rppd w=1u l=60u
-* cascode: 40 cascode units at the cascode gate, holding the drain away from vdd
-xbc pptat vbc pxd vss sg13_lv_nmos w=2u l=1u m=40
+* cascode: 52 cascode units at the cascode gate, holding the drain away from vdd; the low
+* density keeps xb's drain 50 mV out of triode on slow devices at 105 C
+xbc pptat vbc pxd vss sg13_lv_nmos w=2u l=1u m=52
 xpb pptat pptat vdd vdd sg13_lv_pmos w=8u l=2u
 
 * stack levels
@@ -40,19 +42,22 @@ xpb pptat pptat vdd vdd sg13_lv_pmos w=8u l=2u
 xpv vref pptat vdd vdd sg13_lv_pmos w=8u l=2u m=4
 xpw vref pbias vdd vdd sg13_lv_pmos w=6.5u l=2u
 xrv vref vss vss rppd w=1u l=83.3u
-* switch source level: 10 ptat copies and the switch replica's 19 uA in 6 kohm
+* switch source level: 10 ptat copies and the switch replica's 19 uA in 6.1 kohm
 xpl clev pptat vdd vdd sg13_lv_pmos w=8u l=2u m=10
-xrl clev vss vss rppd w=1u l=22.9u
+xrl clev vss vss rppd w=1u l=23.15u
 * 1 pF holds the level while the drivers draw on vdrv at a carry
 xcl clev vss cap_cmim w=26u l=26u
-* unit drain level: 3 ptat copies and the cascode replica's 6.5 uA in 9.5 kohm
+* unit drain level: 3 ptat copies and the cascode replica's 6.5 uA in 9 kohm
 xpu slev pptat vdd vdd sg13_lv_pmos w=8u l=2u m=3
-xru slev vss vss rppd w=1u l=36.7u
+xru slev vss vss rppd w=1u l=34.7u
 
 * cascode and switch replicas
-* cascode replica: 6 cascode units at the unit density on the unit drain level
+* cascode replica: 5 cascode units on the unit drain level
+* At the unit density the diode sat 50 mV from triode on fast devices at 105 C, so it runs 1.3
+* times denser. vbc then sits about 10 mV higher, and the unit drain level is 10 mV lower to
+* keep the unit drains in place.
 xpc vbc pbias vdd vdd sg13_lv_pmos w=8u l=2u
-xcr vbc vbc slev vss sg13_lv_nmos w=2u l=1u m=6
+xcr vbc vbc slev vss sg13_lv_nmos w=2u l=1u m=5
 * on-switch replica: 18 switch units at the unit density on the switch source level, and
 * 19 uA, so vdrv recovers within 200 ns after a carry
 xps vdrv pbias vdd vdd sg13_lv_pmos w=8u l=2u m=3
