@@ -53,10 +53,10 @@ xru slev vss vss rppd w=1u l=36.7u
 * cascode replica: 6 cascode units at the unit density on the unit drain level
 xpc vbc pbias vdd vdd sg13_lv_pmos w=8u l=2u
 xcr vbc vbc slev vss sg13_lv_nmos w=2u l=1u m=6
-* on-switch replica: 18 switch units at the unit density on the switch source level, and
+* on-switch replica: 18 switch units (0.5/1 um) at the unit density on the switch source level, and
 * 19 uA, so vdrv recovers within 200 ns after a carry
 xps vdrv pbias vdd vdd sg13_lv_pmos w=8u l=2u m=3
-xsr vdrv vdrv clev vss sg13_lv_nmos w=1u l=1u m=18
+xsr vdrv vdrv clev vss sg13_lv_nmos w=0.5u l=1u m=18
 
 * low-supply clamp
 * At 1.08 V and 105 C the levels leave the output stage too little room at code 255. The clamp
