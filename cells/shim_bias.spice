@@ -42,9 +42,9 @@ xpb pptat pptat vdd vdd sg13_lv_pmos w=8u l=2u
 xpv vref pptat vdd vdd sg13_lv_pmos w=8u l=2u m=4
 xpw vref pbias vdd vdd sg13_lv_pmos w=6.5u l=2u
 xrv vref vss vss rppd w=1u l=83.3u
-* switch source level: 10 ptat copies and the switch replica's 19 uA in 6.1 kohm
+* switch source level: 10 ptat copies and the switch replica's 19 uA in 5.93 kohm
 xpl clev pptat vdd vdd sg13_lv_pmos w=8u l=2u m=10
-xrl clev vss vss rppd w=1u l=23.15u
+xrl clev vss vss rppd w=1u l=22.5u
 * 1 pF holds the level while the drivers draw on vdrv at a carry
 xcl clev vss cap_cmim w=26u l=26u
 * unit drain level: 3 ptat copies and the cascode replica's 6.5 uA in 9 kohm
