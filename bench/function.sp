@@ -41,6 +41,11 @@ xlogic vdd 0 rst_n clk code7 code6 code5 code4 code3 code2 code1 code0
 xdut vdd 0 iref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 vout shim_dac
 cload vout 0 10p
 
+* looser time-step control
+* The bench judges only the settled output of each update, which trtol 20 and chgtol 1e-13 leave
+* in place, as in the linearity bench.
+.option trtol=20 chgtol=1e-13
+
 .control
 save v(vout) v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 1n 21.5u 0 2n

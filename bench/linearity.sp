@@ -41,6 +41,11 @@ rb3 b3d b3 2k
 xdut vdd 0 iref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 vout shim_dac
 cload vout 0 10p
 
+* looser time-step control
+* Only the settled level at the end of each code is used. With trtol 20 and chgtol 1e-13 those
+* levels moved by 0.4 uV at most at tt and a run took a third less time.
+.option trtol=20 chgtol=1e-13
+
 .control
 * bias levels and saturation margins at code 0
 op

@@ -177,6 +177,8 @@ vrail select_rail 0 {{vdd}}
 {run.include("bench/code_selects.inc")}
 xdut vdd 0 iref {" ".join(SELECTS)} vout shim_dac
 cload vout 0 10p
+* looser time-step control, as in the linearity bench, since only settled levels are used
+.option trtol=20 chgtol=1e-13
 .control
 save v(vout)
 tran 1u {len(RAMP)}u 0 50n

@@ -428,6 +428,20 @@ worst figures as follows.
   ``fs_hot_low_supply`` (43.7 mV), below the 44.0 mV known at fast devices with rppd low. At
   1.08 V and -40 C both margins are met on slow and fast devices (62.5 mV or more).
 
+Changes since these runs
+------------------------
+
+The design changed after these runs, and the crossed corners were not all run again. The bias
+levels were rebalanced (the note on the bias levels, attempt 3), the cell switches became
+0.5 um wide with lighter driver hold devices (the note on the driver breaking before it makes,
+attempt 5), the switch source level moved down by about 10 mV, and the vref bypass grew to
+5.4 pF. On the design with the narrower switches, before the switch source level moved, the
+settling bench at ss, -40 C, 1.32 V with
+passives at wcs, the worst crossing for the switch overlap above, gave +17.1 mV of overlap and
+0.008 LSB of carry excursion (``signoff sim signoff/shim.toml settling --corner ss_cold --at
+vdd=1.32 --samples 0``, schematic with the array extracted). The sign-off corners give the
+current figures of every row.
+
 What was not run
 ----------------
 
