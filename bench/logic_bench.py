@@ -1,12 +1,10 @@
 # SHIM logic benches
 
-import argparse
-import os
 import re
 import subprocess
 import sys
 
-from model_bench import Run, block_parameters
+from model_bench import block_parameters, run_from_arguments
 from shim_measure import MeasureError, report
 
 
@@ -51,12 +49,7 @@ def unknown_outputs(output):
 
 
 def compute():
-    parser = argparse.ArgumentParser(description="Search testbench and reset test of the logic around the model")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    args = parser.parse_args()
-    if not args.folder:
-        raise MeasureError("give a run folder or set SIGNOFF_DIR")
-    run = Run(args.folder)
+    run = run_from_arguments("Search testbench and reset test of the logic around the model")
     parameters = block_parameters(run)
 
     search = icarus(run, "shim_logic_tb", ["rtl/shim_logic.sv", "model/shim_dac_model.sv", "bench/shim_logic_tb.sv"], parameters)

@@ -243,13 +243,18 @@ def model_sequence(run, program, parameters, name, codes):
     return volts
 
 
-def compute():
-    parser = argparse.ArgumentParser(description="Model against transistors on the 112..143 ramp, and the model's search steps")
+def run_from_arguments(description):
+    """The run folder named on the command line, or $SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args()
     if not args.folder:
         raise MeasureError("give a run folder or set SIGNOFF_DIR")
-    run = Run(args.folder)
+    return Run(args.folder)
+
+
+def compute():
+    run = run_from_arguments("Model against transistors on the 112..143 ramp, and the model's search steps")
 
     parameters = block_parameters(run)
     program = compile_model(run, "bench/model_tb.sv")

@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from shim_measure import MeasureError, read_wrdata, report, run_file
+from shim_measure import MeasureError, read_wrdata, report, run_file, unwrapped_phase
 
 # below this the loop cannot ring, and it is reported as idle
 UNITY = 1.0
@@ -16,13 +16,7 @@ def crossings(freq, re, im):
         raise MeasureError("frequencies must be positive and rising")
     magnitude = [math.hypot(x, y) for x, y in zip(re, im)]
 
-    # unwrap the phase from the lowest frequency on
-    phase = []
-    for x, y in zip(re, im):
-        angle = math.degrees(math.atan2(y, x))
-        if phase:
-            angle += 360 * round((phase[-1] - angle) / 360)
-        phase.append(angle)
+    phase = unwrapped_phase(re, im)
 
     # interpolate each crossing on log axes
     found = []

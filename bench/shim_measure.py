@@ -163,6 +163,17 @@ def settle_time(t, v, t_start, final, band):
     return max(0.0, entry - t_start)
 
 
+def unwrapped_phase(re, im):
+    """Phase in degrees of each complex point, unwrapped from the first point on."""
+    phase = []
+    for x, y in zip(re, im):
+        angle = math.degrees(math.atan2(y, x))
+        if phase:
+            angle += 360 * round((phase[-1] - angle) / 360)
+        phase.append(angle)
+    return phase
+
+
 def loop_figures(freq, re, im):
     """DC gain (dB), unity-gain frequency (Hz) and phase margin (deg).
 
@@ -178,13 +189,7 @@ def loop_figures(freq, re, im):
     if re[0] <= 0:
         raise MeasureError("loop gain is not positive at low frequency (check the sign convention)")
 
-    # unwrap phase
-    phase = []
-    for x, y in zip(re, im):
-        angle = math.degrees(math.atan2(y, x))
-        if phase:
-            angle += 360 * round((phase[-1] - angle) / 360)
-        phase.append(angle)
+    phase = unwrapped_phase(re, im)
 
     # interpolate unity crossing on log axes
     for k in range(1, len(freq)):

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-from shim_measure import decode_updates, read_wrdata  # noqa: E402
+from shim_measure import decode_updates, read_wrdata, unwrapped_phase  # noqa: E402
 
 RUN = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/shim/spec"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -106,12 +106,7 @@ for corner in ALL_CORNERS:
     table = read_wrdata(need(f"{RUN}/loop/{corner}/loop_128.dat"))
     freq, real, imag = table.columns
     gain = [20 * math.log10(math.hypot(x, y)) for x, y in zip(real, imag)]
-    phase = []
-    for x, y in zip(real, imag):
-        angle = math.degrees(math.atan2(y, x))
-        if phase:
-            angle += 360 * round((phase[-1] - angle) / 360)
-        phase.append(angle)
+    phase = unwrapped_phase(real, imag)
     upper.semilogx(freq, gain, label=corner, linewidth=0.8)
     lower.semilogx(freq, phase, label=corner, linewidth=0.8)
 upper.axhline(0, color="0.5", linewidth=0.5)

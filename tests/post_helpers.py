@@ -48,3 +48,14 @@ def assert_failed(result):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.strip()
+
+
+def run_loop_deck(folder, text):
+    """Run a small ngspice deck that writes loop.dat, and return its rows as complex points."""
+    (folder / "loop.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "HOME": str(folder)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in (folder / "loop.dat").read_text().splitlines()[1:]]
+    assert len(rows) > 100
+    return [(float(a), complex(float(b), float(c))) for a, b, c in rows]

@@ -2,11 +2,9 @@
 
 import cmath
 import math
-import os
-import subprocess
 
 import pytest
-from post_helpers import ROOT, assert_failed, figures_of, run_post, write_wrdata
+from post_helpers import ROOT, assert_failed, figures_of, run_loop_deck, run_post, write_wrdata
 
 # two-node loop: transconductances each way, each node a conductance and a capacitor
 GM = (2e-3, 0.5e-3)
@@ -72,16 +70,11 @@ def run(folder, *loops):
 def test_return_ratio_gives_the_loop_gain(tmp_path):
     print("running ngspice on a two-node loop with a known gain, injected by flattened node names")
     control = (ROOT / "bench" / "return_ratio.ctl").read_text()
-    (tmp_path / "loop.sp").write_text(deck(control))
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "HOME": str(tmp_path)})
-    assert result.returncode == 0, result.stdout + result.stderr
-    rows = [line.split() for line in (tmp_path / "loop.dat").read_text().splitlines()[1:]]
-    assert len(rows) > 100
+    points = run_loop_deck(tmp_path, deck(control))
 
     # compare with the exact loop gain, sign included
-    for frequency, real, imaginary in ((float(a), float(b), float(c)) for a, b, c in rows):
-        assert complex(real, imaginary) == pytest.approx(exact(frequency), rel=1e-3, abs=1e-6)
+    for frequency, gain in points:
+        assert gain == pytest.approx(exact(frequency), rel=1e-3, abs=1e-6)
 
     # and the figures from it
     figures = figures_of(run(tmp_path, "probe=loop.dat"))

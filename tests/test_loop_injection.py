@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from post_helpers import run_loop_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -64,16 +65,11 @@ wrdata loop.dat gain
 def test_injection_gives_the_loop_gain(tmp_path):
     print("running ngspice on a two-pole loop with a known gain")
     control = (ROOT / "bench" / "loop_gain.ctl").read_text()
-    (tmp_path / "loop.sp").write_text(deck(control))
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "HOME": str(tmp_path)})
-    assert result.returncode == 0, result.stdout + result.stderr
-    rows = [line.split() for line in (tmp_path / "loop.dat").read_text().splitlines()[1:]]
-    assert len(rows) > 100
+    points = run_loop_deck(tmp_path, deck(control))
 
     # compare with the exact loop gain, sign included
-    for frequency, real, imaginary in ((float(a), float(b), float(c)) for a, b, c in rows):
-        assert complex(real, imaginary) == pytest.approx(exact(frequency), rel=1e-3, abs=1e-6)
+    for frequency, gain in points:
+        assert gain == pytest.approx(exact(frequency), rel=1e-3, abs=1e-6)
 
     # and the figures that the loop bench reports from it
     env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}

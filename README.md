@@ -21,7 +21,7 @@ output stage carries the same current at every code.
         |  t1..t15 thermometer, b0..b3 binary
  shim_driver x19: cross-coupled gates on vdrv, the rising gate leads
         |  sp, sn
- shim_switch x19: 1 um NMOS pair, cell current to vg or to vout
+ shim_switch x19: 0.5/1 um NMOS pair, cell current to vg or to vout
         |
  shim_array: 255 units under cascodes, 15 x 16 + 8 + 4 + 2 + 1, drawn in common centroid
         ^ vbn, vbc
@@ -30,77 +30,103 @@ output stage carries the same current at every code.
  shim_amp: vg held at vref, vout = vref + I(vg) x Rf, into 10 pF
 ```
 
+The SHIM datasheet in `doc/` is written for a chip team that integrates the IP: ports, operating
+conditions, the reference it needs, results at every corner, the model and the logic.
+
 ## Results
 
-Figures from `signoff run signoff/shim.toml` on 2026-12-20, on the schematic of every block
-except the current-cell array, which is simulated as its extraction (see the array layout
-below). The estimated wire loads of vg, vout, vdrv and the switch gate lines stay in
-`shim_core`. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, rppd high), ss_cold_low_res
+Figures from `signoff run signoff/shim.toml` on 2026-12-20 at commit 6a3b649, on the schematic
+of every block except the current-cell array, which is simulated as its extraction (see the
+array layout below). The estimated wire loads of vg, vout, vdrv and the switch gate lines stay
+in `shim_core`. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, rppd high), ss_cold_low_res
 (1.08 V, -40 C, rppd low), ff_hot (1.32 V, 105 C, rppd low) and the design's own
 ff_hot_low_supply_high_res (ff, 1.08 V, 105 C, rppd high), where the array stack binds. The
-Monte Carlo row uses 40 fixed-seed samples of the kit's mismatch models.
+Monte Carlo row uses 40 fixed-seed samples of the kit's mismatch models. The run ended SIGNOFF
+OPEN, with only the two cell margin rows open (see below), and caught all three planted faults.
+The linearity, function and model decks have since loosened their time-step control (trtol 20,
+chgtol 1e-13), which moved the settled levels by 0.4 uV at most in a check at tt.
 
 | Row of the specification | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
 |---|---|---|---|---|---|---|---|
 | Monotonic, share of 40 Monte Carlo runs | at least 0.95 | | 1.00 | | | | met |
-| DNL magnitude, nominal (LSB) | at most 0.5 | 0.0093 | 0.0005 | 0.0008 | 0.0031 | 0.0116 | met |
-| INL magnitude, nominal (LSB) | at most 1 | 0.0095 | 0.0010 | 0.0007 | 0.0033 | 0.0106 | met |
-| Span (mV) | at least 250 | | 309.4 | 254.4 | | | met |
-| 127 to 128 settling to 0.5 LSB (ns) | at most 500 | 59.7 | 62.5 | 60.6 | 84.5 | 60.0 | met |
-| Loop phase margin into 10 pF (deg) | at least 55 | 74.9 | 77.4 | 76.8 | 71.8 | 78.4 | met |
-| Power-up to 0.5 LSB (us) | at most 20 | 5.34 | 5.50 | 5.76 | 5.49 | 5.67 | met |
-| Supply current (mA) | at most 0.9 | 0.526 | | | | | met |
+| DNL magnitude, nominal (LSB) | at most 0.5 | 0.0035 | 0.0011 | 0.0001 | 0.0114 | 0.0085 | met |
+| INL magnitude, nominal (LSB) | at most 1 | 0.0037 | 0.0011 | 0.0005 | 0.0117 | 0.0074 | met |
+| Span (mV) | at least 250 | | 307.8 | 253.1 | | | met |
+| 127 to 128 settling to 0.5 LSB (ns) | at most 500 | 49.1 | 49.5 | 47.2 | 73.0 | 52.1 | met |
+| Loop phase margin into 10 pF (deg) | at least 55 | 78.4 | 81.3 | 80.2 | 75.2 | 78.3 | met |
+| Power-up to 0.5 LSB (us) | at most 20 | 5.23 | 5.52 | 5.62 | 5.53 | 5.64 | met |
+| Supply current (mA) | at most 0.9 | 0.524 | | | | | met |
 | Wrong steps through the logic | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Model agreement, model search, logic bench, reset test | | | | | | | not built, pending |
+| Model minus transistors, ramp 112 to 143 (LSB) | at most 0.25 | 0.0057 | 0.0030 | 0.0025 | 0.0272 | 0.0064 | met |
+| Wrong steps of the model on the search | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Failed checks of the logic's search bench | 0 | 0 | | | | | met |
+| Unknown outputs after reset | 0 | 0 | | | | | met |
+| Flow setup slack, slow and fast, 5 % derate (ns) | at least 0 | 797.8 | | | | | met |
+| Flow hold slack (ns) | at least 0 | 0.152 | | | | | met |
+| Flow routing and DRC violations | 0 | 0 | | | | | met |
 
-The stretch rows (DNL 0.25 LSB, INL 0.5 LSB) are met on nominal devices by the same figures.
-Over the 40 Monte Carlo samples at ss_cold the most negative DNL is -0.68 LSB and the largest
-INL magnitude 1.08 LSB (stretch rows `dnl_mismatch` and `inl_mismatch` of the same run, bounds
--0.5 and 1 LSB, missed). No row of the specification applies these bounds under mismatch.
+The model figures come from the model against the schematic with the array extracted, and the
+logic and flow figures from Icarus and OpenROAD. The stretch rows (DNL 0.25 LSB, INL 0.5 LSB)
+are met on nominal devices by the same figures. Over the 40 Monte Carlo samples at ss_cold the
+most negative DNL is -0.27 LSB on average (standard deviation 0.12, worst -0.68) and the largest
+INL magnitude 0.53 LSB on average (0.18, worst 1.08), from the stretch rows `dnl_mismatch` and
+`inl_mismatch` of the same run, whose bounds of -0.5 and 1 LSB are missed by one sample each.
+No row of the specification applies these bounds under mismatch.
 
 The design's own rows judge every MOS on its own (Vds - Vdsat, at codes 0 and 255), the switch
-drive and the carry, at every corner and at 1.08 V and 105 C, which the specification allows
-but none of its corners combines. Figures in mV unless given, same run:
+drive, the carry and the bias loops, at every corner and at 1.08 V and 105 C, which the
+specification allows but none of its corners combines. Figures in mV unless given, same run:
 
 | Row of the design | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
 |---|---|---|---|---|---|---|---|
-| `cell_margin`: unit, cascode and conducting switch | at least 50 | 76.5 | 79.7 | 62.5 | 61.7 | 27.2 | pending |
-| `bias_margin`: every bias and amplifier MOS | at least 50 | 69.4 | 69.8 | 67.2 | 56.5 | 44.8 | pending |
-| `output_window`: output PMOS at code 255 | at least 50 | 186 | 130 | 227 | 238 | 58.0 | met |
-| `switch_overlap`: larger gate overdrive of a switching pair | at least 0 | -24.5 | -35.0 | -29.4 | -11.9 | -0.1 | pending |
-| `carry_excursion`: wrong-way move on 127 to 128 (LSB) | at most 0.5 | 0.08 | 0.44 | 0.59 | 0.01 | 0.05 | pending |
-| `settling_with_skew`: binary selects 0.3 ns early or late (ns) | at most 500 | 62.5 | 64.5 | 62.6 | 85.8 | 62.6 | met |
-| `switch_overlap_with_skew` | at least 0 | -19.5 | -36.3 | -33.1 | -8.8 | 3.0 | pending |
-| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.17 | 0.50 | 0.67 | 0.07 | 0.12 | pending |
+| `cell_margin`: unit, cascode and conducting switch | at least 50 | 73.1 | 76.0 | 59.7 | 59.0 | 18.2 | out of reach, pending |
+| `bias_margin`: every bias and amplifier MOS | at least 50 | 69.3 | 69.7 | 67.1 | 62.5 | 52.4 | met |
+| `output_window`: output PMOS at code 255 | at least 50 | 188 | 131 | 229 | 239 | 59.5 | met |
+| `switch_overlap`: larger gate overdrive of a switching pair | at least 0 | 30.3 | 19.2 | 18.9 | 50.2 | 56.7 | met |
+| `carry_excursion`: wrong-way move on 127 to 128 (LSB) | at most 0.5 | 0.006 | 0.031 | 0.056 | 0.007 | 0.004 | met |
+| `settling_with_skew`: binary selects 0.3 ns early or late (ns) | at most 500 | 51.8 | 52.5 | 50.0 | 74.4 | 56.2 | met |
+| `switch_overlap_with_skew` | at least 0 | 38.3 | 26.6 | 24.1 | 47.0 | 56.4 | met |
+| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.076 | 0.149 | 0.154 | 0.024 | 0.045 | met |
+| `follower_phase_margin` (deg) | at least 45 | 51.9 | 56.8 | 55.5 | 47.5 | 52.3 | met |
+| `clamp_idle`: clamp loop gain peak | at most 0.5 | 0.009 | 0.012 | 0.001 | 0.024 | | met |
 
-`bias_margin` was recomputed from the same run's margin files after the idle clamp load xk1
-was named as a device that carries no current while the clamp is idle. The run itself printed
-the figure with xk1 included (-75 to 44.8 mV).
+| At 1.08 V and 105 C | Limit | ss, rppd high | ss, rppd low | ff, rppd low | ff, rppd high | Status |
+|---|---|---|---|---|---|---|
+| DNL magnitude (LSB) | at most 0.5 | 0.0075 | 0.0050 | 0.0043 | | met |
+| INL magnitude (LSB) | at most 1 | 0.0067 | 0.0047 | 0.0037 | | met |
+| Cell margin (mV) | at least 50 | 27.1 | 28.6 | 25.3 | | out of reach, pending |
+| Bias and amplifier margin (mV) | at least 50 | 54.0 | 56.0 | 51.8 | | met |
+| Output window (mV) | at least 50 | 54.0 | 97.0 | 101.8 | | met |
+| Follower phase margin (deg) | at least 45 | 53.8 | 53.4 | 51.9 | | met |
+| Clamp phase margin (deg) | at least 45 | 64.4 | 65.0 | 59.1 | 62.6 | met |
 
-| At 1.08 V and 105 C | Limit | ss, rppd high | ss, rppd low | ff, rppd low | Status |
-|---|---|---|---|---|---|
-| DNL magnitude (LSB) | at most 0.5 | 0.0100 | 0.0063 | 0.0055 | met |
-| INL magnitude (LSB) | at most 1 | 0.0092 | 0.0059 | 0.0049 | met |
-| Cell margin (mV) | at least 50 | 33.8 | 31.9 | 29.4 | pending |
-| Bias and amplifier margin (mV) | at least 50 | 48.8 | 48.1 | 44.0 | pending |
-| Output window (mV) | at least 50 | 52.4 | 95.7 | 100.6 | met |
-
-Every row not met stands in `signoff/pending` with its best figure. The design notes on the
-bias levels, the driver and the output window give the causes and the attempts: the margins at 1.08 V and 105 C bind because
-the output window and the array stack share too little headroom there, and the switch overlap
-is bounded by the on switch's static overdrive of about 60 mV on vdrv.
+The cell margin rows stand in `signoff/pending` as out of reach, with four recorded attempts
+(`out_of_reach` in `signoff/shim.toml`). At 1.08 V and 105 C the unit, cascode and on switch
+need about 150 to 160 mV of Vdsat each and the output PMOS about 140 mV, so with 50 mV on each
+the stack and the output need 34 to 39 mV more than the supply once rppd is high, and more since
+the switches became narrower. The bias levels can only share that deficit among the three cell
+devices. The narrower switches were kept, because they meet the switch overlap and the carry
+excursion at every corner, and those bear on the direction of every step. No linearity figure
+suffers at these points (DNL 0.0085 LSB or less).
 
 | Bias level (mV), same run | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
 |---|---|---|---|---|---|
-| vref | 615 | 551 | 509 | 679 | 562 |
-| vdrv | 756 | 796 | 761 | 700 | 629 |
-| vdd - vdrv | 444 | 284 | 319 | 620 | 451 |
-| LSB | 1.121 | 1.213 | 0.998 | 1.034 | 1.254 |
+| vref | 615 | 551 | 509 | 679 | 563 |
+| vdrv | 790 | 830 | 797 | 738 | 667 |
+| vdd - vdrv | 410 | 250 | 283 | 582 | 413 |
+| LSB | 1.115 | 1.207 | 0.992 | 1.027 | 1.247 |
 
-The amplifier's loop gain at low frequency is 80.4, 79.3, 82.2, 77.7 and 71.9 dB and its
-unity-gain frequency 4.7, 4.6, 4.9, 4.7 and 3.9 MHz at tt, ss_cold, ss_cold_low_res, ff_hot and
+The amplifier's loop gain at low frequency is 80.4, 79.4, 82.2, 77.7 and 72.0 dB and its
+unity-gain frequency 4.9, 4.8, 5.1, 4.8 and 3.9 MHz at tt, ss_cold, ss_cold_low_res, ff_hot and
 ff_hot_low_supply_high_res (loop bench, worst of codes 0, 128 and 255). The idle supply current
-after power-up from 0 V is printed by the startup bench for codes 0, 170 and 255.
+after power-up from 0 V is 0.49 to 0.58 mA (startup bench, codes 0, 170 and 255).
+
+The bias generator's two loops have their own bench (`bias_loops`). Each loop gain is the
+return ratio between two of its nodes, -z12 z21 / (z11 z22), from AC test currents into the
+flattened inner nodes, so the cell needs no break. It agreed within 0.3 deg with a voltage and
+current injection at a break drawn into a copy of the cell (follower at tt, clamp at ff,
+1.08 V and 105 C). The clamp draws current only at 1.08 V and 105 C, where the bench judges it.
+The vref capacitor (5.4 pF) sets the clamp's margin: with 0.6 pF it was 35.7 to 41.3 deg there.
 
 ![DNL and INL of 40 Monte Carlo samples](doc/linearity_monte_carlo.png)
 
@@ -112,35 +138,15 @@ red line is the specification's -0.9 LSB.
 The 127 to 128 update through the logic at tt, ss_cold and ff_hot, array extracted, from the
 same run, in LSB from the output at the end of the clock period. The grey band is the 0.5 LSB
 of the settling row. After the large 255 to 127 step one microsecond earlier, vout swings
-slowly by about 2 to 3 mV (2 to 3 LSB) at tt and ff_hot: it rises for 0.5 us and falls back
-before the 127 to 128 edge, so at ff_hot the output is still moving at the edge and lies about
-0.25 LSB above its end-of-period value 300 ns after it. vdrv recovers from the step within
-0.5 us without ringing. At tt the swing comes from the reference follower loop: the step
-knocks the unit gate by 1 to 3 mV through the amplifier's bias line vbamp, and the loop (51.7
-deg) pulls it back with one overshoot over about a microsecond. The gate reaches vout through
-vref, by the fixed mirror copy into vref's resistor, and through vbn to the array. Since vref
-carries 5.4 pF, the swing's second lobe is about 1.3 mV at tt, down from 2.1 mV; ff_hot was not
-traced again, and no row judges the swing. The search reads settled outputs once a microsecond.
+slowly by a few mV. At tt the swing was traced to the reference follower loop: the step knocks
+the unit gate by 1 to 3 mV through the amplifier's bias line vbamp, and the loop pulls it back
+with one overshoot over about a microsecond. The gate reaches vout through vref and through vbn
+to the array. With the 5.4 pF vref capacitor its second lobe was about 1.3 mV at tt (down from
+2.1 mV); ff_hot was not traced again. No row judges the swing, and the search reads settled
+outputs once a microsecond.
 
-The bias generator's two loops have their own bench (`bias_loops`). Each loop gain is the
-return ratio between two of its nodes, -z12 z21 / (z11 z22), from AC test currents into the
-flattened inner nodes, so the cell needs no break. It agrees within 0.3 deg with a
-voltage and current injection at a break drawn into a copy of the cell (follower at tt,
-clamp at ff, 1.08 V and 105 C). The clamp draws current
-only at 1.08 V and 105 C, where the bench judges it; elsewhere its loop gain peaks below 0.03.
-
-| Bias loop | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
-|---|---|---|---|---|---|---|
-| Follower phase margin (deg) | at least 45 | 51.7 | 56.6 | 55.3 | 47.4 | 52.2 |
-| Follower unity gain (MHz) | | 1.76 | 2.32 | 2.30 | 1.26 | 1.01 |
-| Clamp peak loop gain, idle | at most 0.5 | 0.009 | 0.013 | 0.001 | 0.026 | |
-| Clamp phase margin (deg), at 1.08 V and 105 C | at least 45 | 61.2 | 64.1 | 64.7 | 58.7 | 62.2 |
-| Clamp unity gain (MHz), at 1.08 V and 105 C | | 5.1 | 4.8 | 4.8 | 5.4 | 5.0 |
-
-At 1.08 V and 105 C the follower's margin is 53.8, 53.4 and 51.9 deg on ss, ss with rppd low
-and ff. The vref capacitor sets the clamp's margin: with 0.6 pF it was 35.7 to 41.3 deg there.
-
-`make plots` redraws both from the last `signoff run` with `doc/plots.py` (it needs matplotlib).
+`make plots` redraws these and the datasheet's plots from the last `signoff run` with
+`doc/plots.py` (it needs matplotlib).
 
 ### The real-number model
 
@@ -167,7 +173,16 @@ the 32-code ramp 112 to 143 (1 us a code), runs the model on the same ramp in Ic
 points. It also runs the model on the function bench's search sequence and prints
 `wrong_steps` by the same 0.1 LSB rule.
 
-MODEL_RESULTS
+| Model bench, same run | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
+|---|---|---|---|---|---|
+| `error_lsb`, model minus transistors (LSB) | 0.0057 | 0.0030 | 0.0025 | 0.0272 | 0.0064 |
+| `wrong_steps` of the model on the search | 0 | 0 | 0 | 0 | 0 |
+
+![Model minus transistors on the ramp](doc/model_ramp.png)
+
+The planted circuit fault wires the switch pairs of b0 and b3 to each other's cells. The model's
+parameters then follow the wiring, and the model finds the step from code 129 to 130 moving
+down, which fails `model_search` at every corner (the faults check of the same run).
 
 `make gradient` gives the INL of the model under a 1 mV threshold gradient for the drawn
 placement and for a plain row-by-row placement of the same cells (each unary cell in one row,
@@ -199,7 +214,8 @@ clocks with the code unknown, then releases reset with a known code, and counts 
 bit (and the model's output) that is ever unknown from the assertion on. It prints
 `unknown_outputs`.
 
-LOGIC_RESULTS
+Both pass in the same run: 180 checks with no failure, and no unknown output. The planted logic
+fault decodes the thermometer with >= instead of >, and the search bench fails 90 of its checks.
 
 ### The logic in the stock flow
 
@@ -270,41 +286,42 @@ under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 | `make hot-supply` | linearity and margins at 1.08 V and 105 C, slow devices with rppd at both ends and fast devices with rppd low |
 | `make reltol-check` | settling at tt with reltol 1e-5 instead of 1e-4 |
 | `make crossed` | the short bench of each block at every crossing of process, supply, temperature and passive ends, and linearity where a margin binds, into `build/crossed/` (see Crossed corners) |
+| `make gradient` | the model bench at tt, then the model's INL under a 1 mV threshold gradient for the drawn and a row-by-row placement |
+| `make noise` | output noise at code 128 at the four locked corners, an estimate from .noise (`bench/noise.toml`) |
+| `make plots` | redraws the README's and the datasheet's plots from the last `signoff run` (needs matplotlib) |
 | `make layout-png` | redraws `doc/shim_array.png` (needs KLayout's Python module) |
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
 
 ### Bench times
 
-Times of one run in `signoff run signoff/shim.toml` on 2026-12-20 on this machine (8 cores,
-all busy), one ngspice thread a run, with the array extracted.
+Time of each run in `signoff run signoff/shim.toml` on 2026-12-20 at commit 6a3b649 on this
+machine (8 cores, all busy, and at times shared with other simulations), one ngspice thread a
+run, with the array extracted, from the run folders' log times.
 
-| Bench | Analysis | Time a run |
-|---|---|---|
-| linearity | operating point and a 256 us transient staircase | 135 to 170 s |
-| settling | 4.5 us transient through the logic | 15 to 18 s |
-| function | 21.5 us transient through the logic | 59 to 71 s |
-| loop | two AC sweeps at each of three codes | 8 to 13 s |
-| supply | 4 us transient | 4 s |
-| startup | three operating points and three 20 us power-ups | 19 to 23 s |
-| flow | the stock OpenROAD flow from Verilog to GDS, two cores | 105 to 120 s |
+| Bench | Analysis | Runs | Time a run |
+|---|---|---|---|
+| linearity | operating point and a 256 us transient staircase | 48 | 285 s on average, 448 s at most |
+| settling | 4.5 us transient through the logic | 15 | 33 s |
+| function | 21.5 us transient through the logic | 5 | 154 s |
+| loop | two AC sweeps at each of three codes | 5 | 19 s |
+| supply | 4 us transient | 1 | 10 s |
+| startup | three operating points and three 20 us power-ups | 5 | 45 s |
+| bias_loops | an operating point and four AC sweeps | 9 | 14 s |
+| model | four block runs, a 32 us transistor ramp and two Icarus runs | 5 | 64 s |
+| logic | block runs at tt and two Icarus testbenches | 1 | 12 s |
+| flow | the stock OpenROAD flow from Verilog to GDS, two cores | 1 | 150 s |
 
-The extracted array costs little: at tt one linearity run took 165 s on the merged extraction
-and 153 s on the schematic array, run side by side under the same load, with the same DNL and
-INL to 1e-4 LSB. A shorter hold per code does not make the linearity bench much cheaper,
-because most of its time goes into the 255 code changes. At tt a hold of 0.25 us took about
-100 s against about 150 s for 1 us (under a load that varied between the runs), but the DNL read
-0.033 LSB instead of 0.0002 (0.135 LSB at 1.08 V and 105 C), and a hold of 0.5 us read 0.020 LSB. A maximum time step of 250 ns instead of
-50 ns read 0.0046 LSB. The hold stays at 1 us. These were scratch variants of the bench on the
-first cut, not kept in the project.
+The run took 39.6 min of wall time and 261 min of CPU time, 228 min of it in the 48 linearity
+runs (40 of them the Monte Carlo samples). The planted faults took 292 s more. Since then the
+linearity, function and model ramp decks loosen ngspice's time-step control (trtol 20, chgtol
+1e-13). In a hand run of the tt linearity deck next to the unchanged one, that took 128 s
+against 203 s and moved no settled level by more than 0.4 uV. A 0.5 us hold a code instead of
+1 us saved nothing in the same comparison and moved the levels by 17 uV. KLU instead of
+ngspice's sparse solver gave the same levels and saved about 5 % in one comparison at ss_cold. `signoff run signoff/shim_array.toml` takes about 35 s
+and `signoff/shim_array_rc.toml` about 2 min.
 
-`signoff run signoff/shim.toml` took 19.5 min of wall time and 127 min of CPU time on
-2026-12-20, most of it in the 48 linearity runs (40 of them the Monte Carlo samples). `.ci/run`
-in a fresh clone of the same circuit took 35 min for `make check` (2080 s), while another
-simulation job of one to two ngspice runs shared the machine, so it sits near the 30 minutes
-that CI aims at and above it under load. The
-planted driver fault reruns the function bench at five corners in 84 s. `signoff run
-signoff/shim_array.toml` takes about 35 s and `signoff/shim_array_rc.toml` about 2 min.
+CI_TIME
 
 ## Layout of the project
 
@@ -312,9 +329,10 @@ signoff/shim_array.toml` takes about 35 s and `signoff/shim_array_rc.toml` about
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `shim_core` and `shim_dac` are the levels above the leaf blocks |
 | `layout/` | the array's Magic script, its extraction script and the merger of parallel devices |
+| `model/` | the real-number SystemVerilog model and the gradient study |
 | `rtl/` | the decoder and update register |
 | `flow/` | the logic's flow configuration, constraints and run script |
 | `bench/` | ngspice decks, the co-simulation wrapper of the logic, the generators of code stimulus and margin probes, and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts and the planted faults |
-| `doc/` | the design review, notes on design failures and the datasheet plots |
+| `doc/` | the datasheet, the design review, notes on design failures, the attempt records of the cell margin, the guide to the crossed corners and the plots |
