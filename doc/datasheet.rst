@@ -139,8 +139,8 @@ Results
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, rppd high), ss_cold_low_res
 (1.08 V, -40 C, rppd low), ff_hot (1.32 V, 105 C, rppd low) and ff at 1.08 V, 105 C with rppd
-high, where the array's stack has the least room. Every figure below comes from ``signoff run signoff/shim.toml`` on 2026-12-20 at commit 6a3b649,
-in which the bias, amplifier, drivers and switches are schematics and the current-cell array is
+high, where the array's stack has the least room. The table's figures come from
+``signoff run signoff/shim.toml`` on 2026-12-20 at commit 6a3b649, in which the bias, amplifier, drivers and switches are schematics and the current-cell array is
 its drawn extraction; the column "From" says what was simulated. The supply current at corners
 other than tt is the idle current after power-up at code 255 (startup bench). The span row
 binds at the slow corners only.
@@ -279,9 +279,9 @@ ngspice has no periodic noise analysis. It includes the benches' 10 Mohm referen
 resistance. At tt it is 1.30 uV per root hertz at 1 kHz and 229 nV per root hertz at 100 kHz,
 and 107 uV rms from 1 Hz to 1 kHz, 151 uV rms to 100 kHz (``make noise`` on 2026-12-20, schematic
 with the array extracted). At 1 kHz the flicker noise of the bias PMOS mirror xpb and of the
-reference unit xref dominates. The other corners give 1.15 to 1.30 uV per root hertz at 1 kHz and 133 to
-151 uV rms to 100 kHz (same command, ss_cold, ss_cold_low_res and ff_hot). An output contributor
-table comes from ngspice's noise summary of the tt run at 1 kHz.
+reference unit xref dominates. The other corners give 1.15 to 1.30 uV per root hertz at 1 kHz
+and 133 to 151 uV rms to 100 kHz (same command, ss_cold, ss_cold_low_res and ff_hot). The contributors were read from ngspice's
+noise summary at 1 kHz in a rerun of the tt deck.
 
 Monte Carlo at the slow cold corner
 -----------------------------------

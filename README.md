@@ -321,7 +321,10 @@ against 203 s and moved no settled level by more than 0.4 uV. A 0.5 us hold a co
 ngspice's sparse solver gave the same levels and saved about 5 % in one comparison at ss_cold. `signoff run signoff/shim_array.toml` takes about 35 s
 and `signoff/shim_array_rc.toml` about 2 min.
 
-CI_TIME
+`.ci/run` in a fresh clone of commit 6765a6f, with `../shared` beside it and an empty HOME,
+took 27.7 min on this machine with nothing else running (`make check` 1664 s: `signoff run
+signoff/shim.toml` 1178 s for its rows and 327 s for the three planted faults, then the two
+array configurations). That is within the 30 minutes that CI aims at, with little to spare.
 
 ## Layout of the project
 
