@@ -73,6 +73,19 @@ class Run:
     def include(self, path):
         return f".include {self.root / path}"
 
+    def project_deck(self, path):
+        """The body of one of the project's decks, its includes made absolute, for spice()."""
+        lines = (self.root / path).read_text().splitlines()[1:]
+        if not lines or lines[-1].strip().lower() != ".end":
+            raise MeasureError(f"{path} does not end with .end")
+        body = []
+        for line in lines[:-1]:
+            fields = line.split()
+            if len(fields) == 2 and fields[0].lower() == ".include" and (self.root / fields[1]).is_file():
+                line = self.include(fields[1])
+            body.append(line)
+        return "\n".join(body)
+
 
 def cell_currents(run, switches):
     """Each select's cell current through its on switch into vg held at vref, and the units' gm/Id.
@@ -135,28 +148,9 @@ wrdata model_amplifier.dat current v(vref) v(vg) v(vout)
 
 
 def loop(run):
-    """Loop gain, unity-gain frequency and phase margin at code 128."""
-    run.spice("model_loop", "SHIM model parameters, loop gain at code 128", f"""\
-{run.include("cells/shim_core.spice")}
-{SOURCE}
-vcode code 0 128
-vrail select_rail 0 {{vdd}}
-{run.include("bench/code_selects.inc")}
-xcore vdd 0 iref {" ".join(SELECTS)} vn vg vout shim_core
-cload vout 0 10p
-vinj vg vn dc 0 ac 1
-iinj 0 vg dc 0 ac 0
-.control
-{run.include("bench/loop_gain.ctl")}
-ac dec 20 100 1g
-set voltage_run = $curplot
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 20 100 1g
-let gain = loop_gain({{$voltage_run}}.v(vg), {{$voltage_run}}.i(vinj), v(vg), i(vinj))
-wrdata model_loop.dat gain
-.endc""")
-    figures = loop_figures(*run.table("model_loop.dat").columns)
+    """Unity-gain frequency and phase margin at code 128, from a run of the loop bench's own deck."""
+    run.spice("model_loop", "SHIM model parameters, loop gain", run.project_deck("bench/loop.sp"))
+    figures = loop_figures(*run.table("loop_128.dat").columns)
     return {"unity_hz": figures["unity_hz"], "phase_margin_deg": figures["phase_margin"]}
 
 

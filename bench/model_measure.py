@@ -3,10 +3,11 @@
 import math
 import re
 
-from shim_measure import MeasureError, TOP_CODE, step_verdicts
+from shim_measure import MeasureError, first_visit_lsb, step_verdicts
 
 SELECTS = [f"t{k}" for k in range(1, 16)] + [f"b{k}" for k in range(4)]
 PARAMETERS = ["vref", "vos", "rf", "unity_hz", "phase_margin_deg", "gm_id"]
+
 
 def amplifier_parameters(current, vref, vout):
     """Offset vos (V) and transresistance rf (ohm) of vout = vref + vos + rf I, fitted by least squares.
@@ -97,14 +98,7 @@ def ramp_error_lsb(codes, model, transistors):
 
 def sequence_wrong_steps(codes, volts):
     """Wrong steps of a settled sequence by the 0.1 LSB rule, LSB from its codes 0 and 255."""
-    first = {}
-    for code, volt in zip(codes, volts):
-        first.setdefault(code, volt)
-    if 0 not in first or TOP_CODE not in first:
-        raise MeasureError("the sequence must visit codes 0 and 255 for the LSB")
-    lsb = (first[TOP_CODE] - first[0]) / TOP_CODE
-    if lsb <= 0:
-        raise MeasureError(f"LSB is not positive ({lsb:g} V)")
+    lsb = first_visit_lsb(codes, volts)
     wrong, details = step_verdicts(codes, volts, lsb)
     return wrong, details, lsb
 

@@ -6,15 +6,13 @@ import re
 import sys
 from pathlib import Path
 
+from shim_measure import MeasureError as Unreadable
+
 PLACE = Path("ihp-sg13g2", "shim_logic", "base")
 CORNERS = ("slow", "fast")
 DERATE = {"early": 0.95, "late": 1.05}
 AGREEMENT_NS = 0.002
 ELECTRICAL = ("max_slew", "max_cap", "max_fanout")
-
-
-class Unreadable(Exception):
-    pass
 
 
 def read_text(path):

@@ -245,9 +245,14 @@ def report(compute):
 
 def end_point_lsb(updates):
     """End-point LSB from the settled outputs of the first updates to codes 0 and 255."""
+    return first_visit_lsb([update.code for update in updates], [update.settled for update in updates])
+
+
+def first_visit_lsb(codes, volts):
+    """End-point LSB from the levels at the first visits of codes 0 and 255 in a sequence."""
     settled = {}
-    for update in updates:
-        settled.setdefault(update.code, update.settled)
+    for code, volt in zip(codes, volts):
+        settled.setdefault(code, volt)
     if 0 not in settled or TOP_CODE not in settled:
         raise MeasureError("the record must update to code 0 and to code 255 for the LSB")
     lsb = (settled[TOP_CODE] - settled[0]) / TOP_CODE

@@ -421,8 +421,8 @@ The model bench writes this file for a corner from block runs of the transistors
 (``signoff sim signoff/shim.toml model --corner CORNER`` leaves it in the run folder as
 ``shim_model_params.txt``). A missing file, an unknown name or a missing value stops the
 simulation with ``$fatal``. To see the effect of a threshold gradient, give the placement map
-(``+shim_placement=FILE``, lines of row, column and select index, which the model bench builds
-from the drawn map) with ``+gradient_x_mv`` and ``+gradient_y_mv``, in mV from one edge of the
+(``+shim_placement=FILE``, lines of row, column and select index, which ``model/gradient_inl.py``
+builds from the drawn map and the core's wiring) with ``+gradient_x_mv`` and ``+gradient_y_mv``, in mV from one edge of the
 array to the other.
 
 On the 32-code ramp 112 to 143 across the mid-scale carry the model lies within 0.027 LSB of

@@ -171,13 +171,18 @@ module shim_analog_model (
         slope = 0.0;
         forever begin
             @(therm or bin);
-            target = settled_output(therm, bin);
-            while (magnitude(level - target) > 1e-6 || magnitude(slope) > 1e3) begin
-                #1;
+
+            // a change in the time step that ends the settling starts it again
+            do begin
                 target = settled_output(therm, bin);
-                slope += 1e-9 * omega_n * (omega_n * (target - level) - 2.0 * zeta * slope);
-                level += 1e-9 * slope;
-            end
+                while (magnitude(level - target) > 1e-6 || magnitude(slope) > 1e3) begin
+                    #1;
+                    target = settled_output(therm, bin);
+                    slope += 1e-9 * omega_n * (omega_n * (target - level) - 2.0 * zeta * slope);
+                    level += 1e-9 * slope;
+                end
+                #0;
+            end while (settled_output(therm, bin) != target);
             level = target;
             slope = 0.0;
         end

@@ -33,8 +33,8 @@ rows 2, 4, 11 and 13, cb1 in rows 1 and 14, cb0 in row 7 and the spare, drawn as
 A single unit cannot sit at the centre of an even grid, so half a pitch in each axis is the least
 offset that cb0 can have.
 
-It also writes `build/layout/placement.txt`, the row, column and cell of every unit, which the
-model bench maps onto the selects for threshold gradients.
+It also writes `build/layout/placement.txt`, the row, column and cell of every unit, which
+`model/gradient_inl.py` maps onto the selects for the model's threshold gradients.
 
 ## Routing
 
