@@ -126,7 +126,8 @@ return ratio between two of its nodes, -z12 z21 / (z11 z22), from AC test curren
 flattened inner nodes, so the cell needs no break. It agreed within 0.3 deg with a voltage and
 current injection at a break drawn into a copy of the cell (follower at tt, clamp at ff,
 1.08 V and 105 C). The clamp draws current only at 1.08 V and 105 C, where the bench judges it.
-The vref capacitor (5.4 pF) sets the clamp's margin: with 0.6 pF it was 35.7 to 41.3 deg there.
+The vref capacitor (5.4 pF) sets the clamp's margin: with 0.6 pF it was 35.7 to 41.3 deg there
+(`bias_loops` bench before the change, see the note on the low-supply clamp's phase margin).
 
 ![DNL and INL of 40 Monte Carlo samples](doc/linearity_monte_carlo.png)
 
