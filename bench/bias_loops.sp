@@ -1,4 +1,4 @@
-SHIM bias loops, two-node loop gains
+SHIM reference loop, two-node loop gain
 .include cells/shim_core.spice
 .include cells/shim_dac.spice
 
@@ -10,7 +10,7 @@ iiref bench iref 10u
 rsrc iref 0 10meg
 csrc iref 0 1p
 
-* selects at code 255, where the clamp matters
+* selects at code 255
 vcode code 0 255
 vrail select_rail 0 {vdd}
 .include bench/code_selects.inc
@@ -18,23 +18,20 @@ vrail select_rail 0 {vdd}
 xdut vdd 0 iref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 vout shim_dac
 cload vout 0 10p
 
-* test currents into the loop nodes, by their flattened names
-* follower loop: the pin and the unit gate; clamp loop: the comparator load and the ptat diode
+* test currents into the loop nodes, by their flattened names: the pin and the unit gate
 ipin 0 iref dc 0 ac 0
 igate 0 xdut.xcore.xbias.gate dc 0 ac 0
-iload 0 xdut.xcore.xbias.ka dc 0 ac 0
-iptat 0 xdut.xcore.xbias.pptat dc 0 ac 0
 
 .control
 .include bench/return_ratio.ctl
 set wr_singlescale
 set wr_vecnames
 
-* operating point of the clamp
+* operating point of the loop
 op
-print v(xdut.xcore.xbias.ka) v(xdut.xcore.xbias.pptat) v(xdut.xcore.xbias.ltop) v(xdut.xcore.xbias.ct) v(xdut.xcore.vref)
+print v(iref) v(xdut.xcore.vbc) v(xdut.xcore.xbias.gate)
 
-* follower: current into the pin, then into the gate
+* current into the pin, then into the gate
 alter ipin ac = 1
 ac dec 20 1k 1g
 set first = $curplot
@@ -43,19 +40,7 @@ alter igate ac = 1
 ac dec 20 1k 1g
 alter igate ac = 0
 
-let follower = return_ratio({$first}.v(iref), v(iref), {$first}.v(xdut.xcore.xbias.gate), v(xdut.xcore.xbias.gate))
-wrdata follower.dat follower
-
-* clamp: current into the comparator load, then into the ptat diode
-alter iload ac = 1
-ac dec 20 1k 1g
-set first = $curplot
-alter iload ac = 0
-alter iptat ac = 1
-ac dec 20 1k 1g
-alter iptat ac = 0
-
-let clamp = return_ratio({$first}.v(xdut.xcore.xbias.ka), v(xdut.xcore.xbias.ka), {$first}.v(xdut.xcore.xbias.pptat), v(xdut.xcore.xbias.pptat))
-wrdata clamp.dat clamp
+let reference = return_ratio({$first}.v(iref), v(iref), {$first}.v(xdut.xcore.xbias.gate), v(xdut.xcore.xbias.gate))
+wrdata reference.dat reference
 .endc
 .end

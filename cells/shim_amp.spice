@@ -55,6 +55,7 @@ xmiller stage1 zero cap_cmim w=56u l=56u
 xnull zero vout vss rppd w=1u l=2u b=0
 
 * feedback resistor
-* Rf: 1.14 kohm at tt; span 254 mV at ss, -40 C with rppd at its low end
-xrf vout vg vss rppd w=2u l=8.55u b=0
+* Rf: 1.17 kohm at tt; span 260 mV at ss, -40 C with rppd at its low end, which leaves three
+* sigma of mismatch above 250 mV
+xrf vout vg vss rppd w=2u l=8.77u b=0
 .ends

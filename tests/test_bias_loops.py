@@ -128,32 +128,32 @@ def test_worst_of_two_crossings(tmp_path, worse_first):
 def test_inverted_loop_fails(tmp_path):
     frequencies = decades(1e2, 1e9)
     write_loop(tmp_path / "inverted.dat", frequencies, [-exact(f) for f in frequencies])
-    assert_failed(run(tmp_path, "follower=inverted.dat"))
+    assert_failed(run(tmp_path, "reference=inverted.dat"))
 
 
 def test_missing_file_fails(tmp_path):
-    assert_failed(run(tmp_path, "follower=absent.dat"))
+    assert_failed(run(tmp_path, "reference=absent.dat"))
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "garbled.dat").write_text("frequency gain gain\n1e3 4.1e2 -4.6e1\n1e4 nan 0\n")
-    assert_failed(run(tmp_path, "follower=garbled.dat"))
+    assert_failed(run(tmp_path, "reference=garbled.dat"))
 
 
 def test_wrong_columns_fail(tmp_path):
     frequencies = decades(1e2, 1e9)
     write_wrdata(tmp_path / "short.dat", ["frequency", "gain"], [frequencies, [exact(f).real for f in frequencies]])
-    assert_failed(run(tmp_path, "follower=short.dat"))
+    assert_failed(run(tmp_path, "reference=short.dat"))
 
 
-@pytest.mark.parametrize("argument", ["follower.dat", "=follower.dat", "follower="])
+@pytest.mark.parametrize("argument", ["reference.dat", "=reference.dat", "reference="])
 def test_bad_argument_fails(tmp_path, argument):
     frequencies = decades(1e2, 1e9)
-    write_loop(tmp_path / "follower.dat", frequencies, [exact(f) for f in frequencies])
+    write_loop(tmp_path / "reference.dat", frequencies, [exact(f) for f in frequencies])
     assert_failed(run(tmp_path, argument))
 
 
 def test_loop_named_twice_fails(tmp_path):
     frequencies = decades(1e2, 1e9)
-    write_loop(tmp_path / "follower.dat", frequencies, [exact(f) for f in frequencies])
-    assert_failed(run(tmp_path, "follower=follower.dat", "follower=follower.dat"))
+    write_loop(tmp_path / "reference.dat", frequencies, [exact(f) for f in frequencies])
+    assert_failed(run(tmp_path, "reference=reference.dat", "reference=reference.dat"))
