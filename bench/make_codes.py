@@ -67,7 +67,7 @@ def write_staircase():
 # Recovery: code levels held for given times, each select through a 0.15 ns edge at once.
 # The code node carries the same steps for the record, and drives nothing.
 RECOVERY_EDGE_NS = 0.15
-RECOVERY_STEPS = [(0, 2.0), (254, 6.0), (255, 2.0), (1, 6.0), (0, 1.0)]
+RECOVERY_STEPS = [(0, 1.0), (254, 5.0), (255, 2.0), (1, 5.0), (0, 1.0)]
 
 
 def held_pwl(levels, holds_us, high):

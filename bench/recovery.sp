@@ -36,7 +36,7 @@ cload vout 0 10p
 
 .control
 save v(vout) v(code) v(iref)
-tran 1n 17u 0 20n
+tran 1n 14u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.dat v(vout) v(code) v(iref)
