@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic dac layout layout-png flow check test signoff hot-supply reltol-check crossed gradient noise plots clean
+.PHONY: all logic dac layout layout-png flow check test signoff hot-supply reltol-check linearity-step crossed gradient noise plots clean
 
 all: dac
 
@@ -70,6 +70,19 @@ hot-supply: $(STIMULUS) bench/margins.ctl
 # settling at tt with a tenth of the sign-off reltol
 reltol-check: logic $(STIMULUS)
 	signoff sim bench/reltol.toml settling --corner tt --out build/reltol_check
+
+# linearity deck against its former time-step settings at one point, for example
+# make linearity-step STEP_CORNER=ss_cold STEP_AT=temp=105
+STEP_CORNER ?= tt
+STEP_AT ?=
+linearity-step: layout $(STIMULUS) bench/margins.ctl
+	mkdir -p build/linearity_step
+	sed 's/^\.option trtol=20 chgtol=1e-12 klu$$/.option trtol=20 chgtol=1e-13/' bench/linearity.sp > build/linearity_step/reference.sp
+	grep -q '^\.option trtol=20 chgtol=1e-13$$' build/linearity_step/reference.sp
+	signoff sim bench/linearity_step.toml linearity linearity_reference --corner $(STEP_CORNER) \
+	  $(if $(STEP_AT),--at $(STEP_AT)) --samples 0 -j 2 --out build/linearity_step/runs
+	$(PYTHON) bench/compare_linearity.py build/linearity_step/runs/spec/linearity_reference/* \
+	  build/linearity_step/runs/spec/linearity/*
 
 # INL under a 1 mV threshold gradient, drawn and row-by-row placements, from the model at tt
 gradient: layout

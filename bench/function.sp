@@ -48,7 +48,7 @@ cload vout 0 10p
 
 .control
 save v(vout) v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 21.5u 0 2n
+tran 1n 28.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(vout) v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -41,12 +41,20 @@ rb3 b3d b3 2k
 xdut vdd 0 iref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 vout shim_dac
 cload vout 0 10p
 
-* looser time-step control
-* Only the settled level at the end of each code is used. With trtol 20 and chgtol 1e-13 those
-* levels moved by 0.4 uV at most at tt and a run took a third less time.
-.option trtol=20 chgtol=1e-13
+* looser time-step control, KLU solver
+* Only the settled level at the end of each code is used. With chgtol 1e-12 the truncation error
+* no longer limits the step, which grows from each code change up to the 50 ns largest step. With
+* KLU that took a third less time over the corners and moved no level by 0.001 LSB. Keep the
+* largest step at 50 ns, because at 100 ns the levels moved by up to 0.023 LSB (ff_hot).
+.option trtol=20 chgtol=1e-12 klu
 
 .control
+* deselect the transient fallback of the operating point
+* When Newton, gmin and source stepping all fail, ngspice 45 silently takes the state at the end of
+* a 10 us transient instead, which can leave the drivers' latches undecided. Without the fallback
+* a failed operating point, of op or of tran, is an ngspice error, and the error voids the run.
+optran 1 1 1 0 0 0
+
 * bias levels and saturation margins at code 0
 op
 let vref_0 = 1000*v(xdut.xcore.vref)
@@ -64,7 +72,8 @@ save v(vout)
 tran 1u 256u 0 50n
 linearize v(vout)
 let steps = v(vout)
-let settled = vector(256)
+* start from zeros, so that codes the transient never reached cannot read as a straight line
+let settled = 0*vector(256)
 let index = 0
 while index < 256
   let settled[index] = steps[index + 1]

@@ -8,8 +8,11 @@ SEQUENCES = {
     "settling": [0, 255, 127, 128],
     # shaped like the mode-matching search: coarse steps, then single codes across the
     # mid-scale carry, with holds, reversals and a lower carry
-    "function": [0, 255, 120, 124, 126, 127, 128, 129, 129, 130, 128, 127, 127, 126, 127, 128,
-                 112, 111, 16, 15, 15],
+    # Each of the jumps 255 to 1, 0 to 254 and 0 to 127 is followed by a single code step, because
+    # the bias and the loop are still recovering from a large jump when the next step is read. One
+    # update that the search lacks (15 to 0) joins the patterns to it, the fewest any order allows.
+    "function": [0, 255, 1, 0, 254, 255, 120, 124, 126, 127, 128, 129, 129, 130, 128, 127, 127, 126,
+                 127, 128, 112, 111, 16, 15, 15, 0, 127, 128],
 }
 
 PERIOD_US = 1.0

@@ -44,7 +44,10 @@ ff_hot_low_supply_high_res (ff, 1.08 V, 105 C, rppd high), where the array stack
 Monte Carlo row uses 40 fixed-seed samples of the kit's mismatch models. The run ended SIGNOFF
 OPEN, with only the two cell margin rows open (see below), and caught all three planted faults.
 The linearity, function and model decks have since loosened their time-step control (trtol 20,
-chgtol 1e-13), which moved the settled levels by 0.4 uV at most in a check at tt.
+chgtol 1e-13), which moved the settled levels by 0.4 uV at most in a check at tt. The linearity
+deck has since gone further (chgtol 1e-12 and the KLU solver), which moved no settled level by
+more than 0.001 LSB at any corner or at 1.08 V and 105 C (see the guide Time step of the
+linearity bench).
 
 | Row of the specification | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
 |---|---|---|---|---|---|---|---|
@@ -286,6 +289,7 @@ under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 | `make check` | what CI runs: builds, runs the tests of the measurement code and `signoff run` on each configuration in `signoff/` |
 | `make hot-supply` | linearity and margins at 1.08 V and 105 C, slow devices with rppd at both ends and fast devices with rppd low |
 | `make reltol-check` | settling at tt with reltol 1e-5 instead of 1e-4 |
+| `make linearity-step` | the linearity deck against a copy with its former time-step settings at one point (`STEP_CORNER`, `STEP_AT`), and their largest differences |
 | `make crossed` | the short bench of each block at every crossing of process, supply, temperature and passive ends, and linearity where a margin binds, into `build/crossed/` (see Crossed corners) |
 | `make gradient` | the model bench at tt, then the model's INL under a 1 mV threshold gradient for the drawn and a row-by-row placement |
 | `make noise` | output noise at code 128 at the four locked corners, an estimate from .noise (`bench/noise.toml`) |
@@ -319,13 +323,45 @@ linearity, function and model ramp decks loosen ngspice's time-step control (trt
 1e-13). In a hand run of the tt linearity deck next to the unchanged one, that took 128 s
 against 203 s and moved no settled level by more than 0.4 uV. A 0.5 us hold a code instead of
 1 us saved nothing in the same comparison and moved the levels by 17 uV. KLU instead of
-ngspice's sparse solver gave the same levels and saved about 5 % in one comparison at ss_cold. `signoff run signoff/shim_array.toml` takes about 35 s
-and `signoff/shim_array_rc.toml` about 2 min.
+ngspice's sparse solver gave the same levels and saved about 5 % in one comparison at ss_cold.
+In the later comparison of the time-step guide the sparse solver's factorization took 16 to 37 s
+of a run at ss_cold, ss_cold_low_res, ff_hot and ff_hot at 1.08 V, and KLU's under 3 s.
+`signoff run signoff/shim_array.toml` takes about 35 s and `signoff/shim_array_rc.toml` about
+2 min.
 
 `.ci/run` in a fresh clone of commit 6765a6f, with `../shared` beside it and an empty HOME,
 took 27.7 min on this machine with nothing else running (`make check` 1664 s: `signoff run
 signoff/shim.toml` 1178 s for its rows and 327 s for the three planted faults, then the two
-array configurations). That is within the 30 minutes that CI aims at, with little to spare.
+array configurations). A later fresh clone of the main branch, before the changes below, took
+2300 s: 1462 s for the rows (about 11,000 CPU seconds, 8612 of them in the 48 linearity runs)
+and 613 s for the faults.
+
+Three changes since then bear on that time. The linearity deck's new time-step settings took
+422 s against 643 s over its eight nominal runs in a side-by-side comparison (see the guide Time
+step of the linearity bench). The function bench's search now has 28 updates (28.5 us) instead
+of 21, with the jumps 0 to 254, 255 to 1 and 0 to 127 each followed by a single code step,
+which adds a third to its time points. At tt the new sequence gives no wrong step on
+transistors, the single steps after the three jumps reading 0.97, 0.92 and 0.98 LSB, nor on
+the model (`signoff sim signoff/shim.toml function --corner tt` and `model --corner tt` on
+2026-12-20, array extracted). The swapped-driver fault now targets `carry_excursion`
+of the 4.5 us settling bench instead of the function bench, and the patched copy misses it by
+35.7 to 36.0 LSB against 0.5 at all five corners (0.004 to 0.056 LSB without the patch), from
+`signoff sim signoff/shim.toml settling --corner CORNER --at skew=0` on a patched copy and on
+the clone on 2026-12-20. Scaling that 2300 s run by bench:
+
+| Bench | Runs | Time a run before | Expected time a run | Expected CPU time |
+|---|---|---|---|---|
+| linearity | 48 | 179 s | 118 s (x 0.66) | 5680 s |
+| function | 5 | 154 s | 205 s (x 1.33) | 1020 s |
+| other benches | 42 | | unchanged | 1580 s |
+| fault: swapped driver | 5 | 154 s (function) | 33 s (settling) | 165 s |
+| fault: binary switches | 5 | 64 s (model) | unchanged | 320 s |
+| fault: thermometer decode | 1 | 12 s (logic) | unchanged | 12 s |
+
+The rows' CPU time falls from about 11,000 s to 8,300 s, and at that run's 7.5 busy cores
+that is about 1110 s of wall time. If the faults' wall time follows their CPU time (1102 s before,
+497 s now), they take about 280 s. With the 225 s that the rest of `.ci/run` took, CI should
+take about 1610 s (27 min). This is an estimate from the runs above, not a measured `.ci/run`.
 
 ## Layout of the project
 
@@ -339,4 +375,4 @@ array configurations). That is within the 30 minutes that CI aims at, with littl
 | `bench/` | ngspice decks, the co-simulation wrapper of the logic, the generators of code stimulus and margin probes, and the measurement scripts |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts and the planted faults |
-| `doc/` | the datasheet, the design review, notes on design failures, the attempt records of the cell margin, the guide to the crossed corners and the plots |
+| `doc/` | the datasheet, the design review, notes on design failures, the attempt records of the cell margin, the guides to the crossed corners and to the linearity bench's time step, and the plots |
