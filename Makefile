@@ -89,21 +89,23 @@ gradient: layout
 	signoff sim signoff/shim.toml model --corner tt --out build/gradient
 	$(PYTHON) model/gradient_inl.py build/gradient/spec/model/tt/shim_model_params.txt
 
-# short benches at every crossed corner, linearity where a margin binds, three runs at a time
+# short benches at every crossed corner, linearity where a margin binds, CROSSED_JOBS runs at a time
 CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' bench/crossed_corners.toml)
 CROSSED_LINEARITY := ff_hot_low_supply_bcs ff_hot_low_supply_wcs ff_cold_low_supply_bcs ff_cold_low_supply_wcs \
 	ss_cold_low_supply_bcs ss_cold_low_supply_wcs ss_hot_low_supply_bcs ss_hot_low_supply_wcs \
 	sf_hot_low_supply fs_hot_low_supply
+
+CROSSED_JOBS ?= 3
 
 crossed: logic layout $(STIMULUS) bench/margins.ctl
 	rm -rf build/crossed
 	mkdir -p build/crossed
 	{ for corner in $(CROSSED_LINEARITY); do echo crossed linearity $$corner; done; \
 	  for corner in $(CROSSED_CORNERS); do \
-	    for bench in startup settling loop supply; do echo crossed $$bench $$corner; done; \
+	    for bench in startup settling loop supply psrr bias_loops; do echo crossed $$bench $$corner; done; \
 	    echo crossed_array array $$corner; \
 	  done; } | \
-	xargs -P 3 -L 1 sh -c 'signoff sim bench/$$0.toml $$1 --corner $$2 --samples 0 -j 1 --out build/crossed/$$2_$$1 \
+	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim bench/$$0.toml $$1 --corner $$2 --samples 0 -j 1 --out build/crossed/$$2_$$1 \
 	  > build/crossed/$$2_$$1.log 2>&1; echo "$$2 $$1 $$?"' | tee build/crossed/exits.txt
 	$(PYTHON) bench/crossed_table.py build/crossed > build/crossed/table.md; status=$$?; cat build/crossed/table.md; exit $$status
 

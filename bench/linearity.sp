@@ -41,12 +41,13 @@ rb3 b3d b3 2k
 xdut vdd 0 iref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 vout shim_dac
 cload vout 0 10p
 
-* looser time-step control, KLU solver
+* looser time-step control
 * Only the settled level at the end of each code is used. With chgtol 1e-12 the truncation error
-* no longer limits the step, which grows from each code change up to the 50 ns largest step. With
-* KLU that took a third less time over the corners and moved no level by 0.001 LSB. Keep the
-* largest step at 50 ns, because at 100 ns the levels moved by up to 0.023 LSB (ff_hot).
-.option trtol=20 chgtol=1e-12 klu
+* no longer limits the step, which grows from each code change up to the 50 ns largest step. Keep
+* the largest step at 50 ns, because at 100 ns the levels moved by up to 0.023 LSB (ff_hot).
+* KLU saved a third of the time but failed the operating point of 3 of the 40 Monte Carlo samples
+* at ss_cold, where ngspice's own sparse solver finds it in all 40.
+.option trtol=20 chgtol=1e-12
 
 .control
 * deselect the transient fallback of the operating point

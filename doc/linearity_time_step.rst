@@ -269,7 +269,11 @@ same comparison for a largest step of 100 ns (chgtol 1e-12, sparse solver).
      - 0.0002
      - 0.0068
 
-The 40 Monte Carlo samples were not rerun with the new deck. The new deck took a third less time
+The 40 Monte Carlo samples were not rerun with this deck on that bias generator. With the bias
+generator referred to vss, KLU failed the operating point of 3 of the 40 Monte Carlo samples at
+ss_cold (samples 11, 23 and 33; ``signoff sim signoff/shim.toml linearity``, schematic with the
+array extracted, 2026-12-20), while ngspice's own sparse solver found it in all 48 runs of the
+bench. The deck therefore keeps the sparse solver and loses the part of the saving that KLU gave. The new deck took a third less time
 over the eight runs (422 s against 643 s) and 18 % fewer
 iterations. Most of the time saved at the slow and hot points comes from KLU. No settled level moved by more than 0.0006 LSB, against 0.01 LSB allowed,
 and no DNL or INL by more than 0.0006 LSB. A largest step of 100 ns would have saved about a
