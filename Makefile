@@ -25,8 +25,8 @@ build/shim_logic.vvp: rtl/shim_logic.sv bench/shim_logic_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s shim_logic_cosim -o $@ $^
 
-# common-centroid array: drawing, GDS and the merged extraction that its sign-off simulates
-layout: build/layout/shim_array_merged.spice
+# common-centroid array and steering row: drawings, GDS and the merged extractions that their sign-off simulates
+layout: build/layout/shim_array_merged.spice build/layout/shim_steer_merged.spice
 
 build/layout/shim_array.gds: layout/shim_array.tcl
 	rm -f $@ build/layout/centroids.txt build/layout/placement.txt
@@ -37,13 +37,27 @@ build/layout/shim_array.gds: layout/shim_array.tcl
 
 build/layout/shim_array_merged.spice: build/layout/shim_array.gds layout/extract.tcl layout/merged_netlist.py cells/shim_array.spice
 	rm -f build/layout/shim_array_extracted.spice
-	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	LAYOUT_CELL=shim_array $(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	test -s build/layout/shim_array_extracted.spice || { tail -20 build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merged_netlist.py build/layout/shim_array_extracted.spice $@
 
-# picture of the drawn array for the datasheet (needs KLayout's Python module)
-layout-png: build/layout/shim_array.gds
-	$(KLAYOUT_PYTHON) doc/array_png.py build/layout/shim_array.gds doc/shim_array.png
+build/layout/shim_steer.gds: layout/shim_steer.tcl
+	rm -f $@
+	mkdir -p build/layout
+	$(MAGIC) layout/shim_steer.tcl < /dev/null > build/layout/steer_draw.log 2>&1
+	test -s $@ || { tail -20 build/layout/steer_draw.log; exit 1; }
+	grep "^shim_steer:" build/layout/steer_draw.log
+
+build/layout/shim_steer_merged.spice: build/layout/shim_steer.gds layout/extract.tcl layout/merged_netlist.py cells/shim_steer.spice
+	rm -f build/layout/shim_steer_extracted.spice
+	LAYOUT_CELL=shim_steer $(MAGIC) layout/extract.tcl < /dev/null > build/layout/steer_extract.log 2>&1
+	test -s build/layout/shim_steer_extracted.spice || { tail -20 build/layout/steer_extract.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py build/layout/shim_steer_extracted.spice $@ --cell shim_steer
+
+# pictures of the drawn array and steering row for the datasheet (needs KLayout's Python module)
+layout-png: build/layout/shim_array.gds build/layout/shim_steer.gds
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/shim_array.gds doc/shim_array.png
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/shim_steer.gds doc/shim_steer.png
 
 # the logic through the stock OpenROAD flow, two cores
 flow:

@@ -13,8 +13,8 @@ BLOCKS = [("bias", "cells/shim_bias.spice", "xdut.xcore.xbias"),
 # one unary cell: the t1 cell's unit, cascode and both switches
 CELL_DEVICES = [("cell_unit", "xdut.xcore.xarray.xu3", "nmos"),
                 ("cell_cascode", "xdut.xcore.xarray.xc3", "nmos"),
-                ("cell_switch_out", "xdut.xcore.xst1.xout", "nmos"),
-                ("cell_switch_dump", "xdut.xcore.xst1.xdump", "nmos")]
+                ("cell_switch_out", "xdut.xcore.xsteer.xst1.xout", "nmos"),
+                ("cell_switch_dump", "xdut.xcore.xsteer.xst1.xdump", "nmos")]
 
 TRIODE_MARK = "* triode:"
 MOS = re.compile(r"^(x\w+)\s+(?:\S+\s+){4}sg13_lv_(nmos|pmos)\b", re.IGNORECASE)

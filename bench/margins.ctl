@@ -5,8 +5,8 @@ let code = $margin_code
 setscale code
 let cell_unit = 1000*(@n.xdut.xcore.xarray.xu3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xarray.xu3.nsg13_lv_nmos[vdss])
 let cell_cascode = 1000*(@n.xdut.xcore.xarray.xc3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xarray.xc3.nsg13_lv_nmos[vdss])
-let cell_switch_out = 1000*(@n.xdut.xcore.xst1.xout.nsg13_lv_nmos[vds] - @n.xdut.xcore.xst1.xout.nsg13_lv_nmos[vdss])
-let cell_switch_dump = 1000*(@n.xdut.xcore.xst1.xdump.nsg13_lv_nmos[vds] - @n.xdut.xcore.xst1.xdump.nsg13_lv_nmos[vdss])
+let cell_switch_out = 1000*(@n.xdut.xcore.xsteer.xst1.xout.nsg13_lv_nmos[vds] - @n.xdut.xcore.xsteer.xst1.xout.nsg13_lv_nmos[vdss])
+let cell_switch_dump = 1000*(@n.xdut.xcore.xsteer.xst1.xdump.nsg13_lv_nmos[vds] - @n.xdut.xcore.xsteer.xst1.xdump.nsg13_lv_nmos[vdss])
 let bias_xrefc = 1000*(@n.xdut.xcore.xbias.xrefc.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xrefc.nsg13_lv_nmos[vdss])
 let bias_xref = 1000*(@n.xdut.xcore.xbias.xref.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xref.nsg13_lv_nmos[vdss])
 let bias_xfol = 1000*(@n.xdut.xcore.xbias.xfol.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xfol.nsg13_lv_nmos[vdss])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from make_codes import SEQUENCES
 from model_measure import (SELECTS, amplifier_parameters, gm_over_id, ramp_error_lsb, read_sequence_output,
-                           select_cells, sequence_wrong_steps, write_parameters)
+                           sequence_wrong_steps, steer_wiring, write_parameters)
 from shim_measure import MeasureError, loop_figures, read_wrdata, report
 
 RAMP = list(range(112, 144))
@@ -87,36 +87,41 @@ class Run:
         return "\n".join(body)
 
 
-def cell_currents(run, switches):
+def cell_currents(run, wiring):
     """Each select's cell current through its on switch into vg held at vref, and the units' gm/Id.
 
-    The switches and drivers are wired to the cells as in the core. A 1 mV step of the array's
-    gate against the bias gives gm/Id, because a gate step is a threshold step of the other sign.
+    The steering row is wired to the array as in the core, with every select on and vg and vout
+    both held at vref, so each cell line carries its on switch's current (and the off switch's
+    leakage, fA at a gate 0.4 V below its source), which an ammeter in the line reads. A 1 mV step of the array's gate against the bias gives gm/Id,
+    because a gate step is a threshold step of the other sign.
     """
-    pairs = []
-    for select, (cell, weight) in switches.items():
-        pairs += [f"xd{select} vdd 0 vdrv vdd sp{select} sn{select} shim_driver",
-                  f"xs{select} {cell} sp{select} sn{select} g{select} vrefcopy 0 shim_switch weight={weight}",
-                  f"vg{select} vrefcopy g{select} 0"]
-    pairs = "\n".join(pairs)
+    nets, pairs = wiring
+    ports = list(nets)
+    ammeters = "\n".join(f"vline_{port} line_{port} array_{nets[port]} 0" for port in ports if port in CELLS)
+    supplies = {"vg": "vrefcopy", "vout": "vrefcopy", "vdrv": "vdrv", "vdd": "vdd", "vss": "0"}
+    unknown = [port for port in ports if port not in CELLS and port not in SELECTS and port not in supplies]
+    if unknown:
+        raise MeasureError(f"the steering row has ports the bench cannot drive: {' '.join(unknown)}")
+    row_nodes = [f"line_{port}" if port in CELLS else "vdd" if port in SELECTS else supplies[port] for port in ports]
     run.spice("model_cells", "SHIM model parameters, cell currents", f"""\
 {SOURCE}
 xbias vdd 0 iref vbn vbc vbamp vref vdrv shim_bias
 vstep vbn_array vbn 0
-xarray 0 vbn_array vbc {" ".join(CELLS)} shim_array
-* every select on, each switch into its own ammeter at vref
+xarray 0 vbn_array vbc {" ".join(f"array_{cell}" for cell in CELLS)} shim_array
+* every select on, vg and vout at vref, each cell line through its own ammeter
 evref vrefcopy 0 vref 0 1
-{pairs}
+xsteer {" ".join(row_nodes)} shim_steer
+{ammeters}
 .control
 dc vstep 0 1m 1m
 set wr_singlescale
 set wr_vecnames
-wrdata model_cells.dat {" ".join(f"i(vg{select})" for select in SELECTS)}
+wrdata model_cells.dat {" ".join(f"i(vline_{pairs[select][0]})" for select in SELECTS)}
 .endc""")
     table = run.table("model_cells.dat")
     currents = {}
     for select in SELECTS:
-        column = table[f"i(vg{select})"]
+        column = table[f"i(vline_{pairs[select][0]})"]
         if len(column) != 2:
             raise MeasureError(f"model_cells.dat holds {len(column)} points, expected 2")
         currents[select] = column
@@ -198,8 +203,8 @@ wrdata model_ramp.dat vout
 
 def block_parameters(run):
     """Write the model's parameter file from the block runs and return its path."""
-    switches = select_cells((run.root / "cells/shim_core.spice").read_text())
-    currents, gm_id = cell_currents(run, switches)
+    wiring = steer_wiring((run.root / "cells/shim_core.spice").read_text(), (run.root / "cells/shim_steer.spice").read_text())
+    currents, gm_id = cell_currents(run, wiring)
     values = {f"i_{select}": current for select, current in currents.items()}
     values["gm_id"] = gm_id
     values.update(amplifier(run, sum(currents.values())))

@@ -103,17 +103,56 @@ def sequence_wrong_steps(codes, volts):
     return wrong, details, lsb
 
 
-def select_cells(core_text):
-    """Array cell and switch weight of each select's switch pair, from the core's instances."""
-    switches = {}
-    for select, cell, weight in re.findall(r"^xs(t\d+|b\d+)\s+(\S+)\s.*\bshim_switch\s+weight=(\d+)\s*$", core_text, re.M):
-        if select in switches:
-            raise MeasureError(f"select {select} drives two switch pairs")
-        switches[select] = (cell, int(weight))
-    missing = [name for name in SELECTS if name not in switches]
+def spice_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def steer_wiring(core_text, steer_text):
+    """The core's net on each port of the steering row, and each select's port and switch weight.
+
+    The row's own pairs say which cell-line port each select steers, and the core's xsteer
+    instance says which array cell each port reaches.
+    """
+    ports, pairs = None, {}
+    for line in spice_lines(steer_text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == "shim_steer":
+            ports = words[2:]
+        match = re.fullmatch(r"xs(t\d+|b\d+)\s+(\S+)\s.*\bshim_switch\s+weight=(\d+)", line)
+        if match:
+            select, port, weight = match.groups()
+            if select in pairs:
+                raise MeasureError(f"select {select} drives two switch pairs")
+            pairs[select] = (port, int(weight))
+    if ports is None:
+        raise MeasureError("the steering row has no .subckt shim_steer line")
+    missing = [name for name in SELECTS if name not in pairs]
     if missing:
-        raise MeasureError(f"the core has no switch pair for {' '.join(missing)}")
-    return switches
+        raise MeasureError(f"the steering row has no switch pair for {' '.join(missing)}")
+
+    instances = [line.split() for line in spice_lines(core_text) if line.split()[-1] == "shim_steer"]
+    if len(instances) != 1:
+        raise MeasureError(f"the core holds {len(instances)} steering rows, expected 1")
+    nodes = instances[0][1:-1]
+    if len(nodes) != len(ports):
+        raise MeasureError(f"the core's steering row has {len(nodes)} nodes for {len(ports)} ports")
+    return dict(zip(ports, nodes)), pairs
+
+
+def select_cells(core_text, steer_text):
+    """Array cell and switch weight of each select's switch pair, through the core's wiring."""
+    nets, pairs = steer_wiring(core_text, steer_text)
+    return {select: (nets[port], weight) for select, (port, weight) in pairs.items()}
 
 
 def placement_map(placement_text, cells):

@@ -51,8 +51,8 @@ save v(vout) v(clk) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code
 * A dot after $select would be read as part of the variable's name, so it is braced there.
 save v(xdut.xcore.vdrv)
 foreach select t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
-  save v(xdut.xcore.sp$select) v(xdut.xcore.sn$select)
-  save @n.xdut.xcore.xs{$select}.xout.nsg13_lv_nmos[vth] @n.xdut.xcore.xs{$select}.xdump.nsg13_lv_nmos[vth]
+  save v(xdut.xcore.xsteer.sp$select) v(xdut.xcore.xsteer.sn$select)
+  save @n.xdut.xcore.xsteer.xs{$select}.xout.nsg13_lv_nmos[vth] @n.xdut.xcore.xsteer.xs{$select}.xdump.nsg13_lv_nmos[vth]
 end
 foreach cell c8 c7 c9 c6 c10 c5 c11 c4 c12 c3 c13 c2 c14 c1 c15 cb0 cb1 cb2 cb3
   save v(xdut.xcore.$cell)
@@ -68,29 +68,29 @@ let clk = v(clk)
 let vdrv = v(xdut.xcore.vdrv)
 set columns = ( clk vdrv )
 foreach select t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
-  let sp_$select = v(xdut.xcore.sp$select)
-  let sn_$select = v(xdut.xcore.sn$select)
-  let vth_out_$select = @n.xdut.xcore.xs{$select}.xout.nsg13_lv_nmos[vth]
-  let vth_dump_$select = @n.xdut.xcore.xs{$select}.xdump.nsg13_lv_nmos[vth]
+  let sp_$select = v(xdut.xcore.xsteer.sp$select)
+  let sn_$select = v(xdut.xcore.xsteer.sn$select)
+  let vth_out_$select = @n.xdut.xcore.xsteer.xs{$select}.xout.nsg13_lv_nmos[vth]
+  let vth_dump_$select = @n.xdut.xcore.xsteer.xs{$select}.xdump.nsg13_lv_nmos[vth]
   set columns = ( $columns sp_$select sn_$select cell_$select vth_out_$select vth_dump_$select )
 end
 
-* cell node of each select, as the core wires them
-let cell_t1 = v(xdut.xcore.c8)
-let cell_t2 = v(xdut.xcore.c7)
-let cell_t3 = v(xdut.xcore.c9)
-let cell_t4 = v(xdut.xcore.c6)
-let cell_t5 = v(xdut.xcore.c10)
-let cell_t6 = v(xdut.xcore.c5)
-let cell_t7 = v(xdut.xcore.c11)
-let cell_t8 = v(xdut.xcore.c4)
-let cell_t9 = v(xdut.xcore.c12)
-let cell_t10 = v(xdut.xcore.c3)
-let cell_t11 = v(xdut.xcore.c13)
-let cell_t12 = v(xdut.xcore.c2)
-let cell_t13 = v(xdut.xcore.c14)
-let cell_t14 = v(xdut.xcore.c1)
-let cell_t15 = v(xdut.xcore.c15)
+* cell node of each select, as the steering row wires them
+let cell_t1 = v(xdut.xcore.c3)
+let cell_t2 = v(xdut.xcore.c4)
+let cell_t3 = v(xdut.xcore.c6)
+let cell_t4 = v(xdut.xcore.c2)
+let cell_t5 = v(xdut.xcore.c8)
+let cell_t6 = v(xdut.xcore.c12)
+let cell_t7 = v(xdut.xcore.c1)
+let cell_t8 = v(xdut.xcore.c5)
+let cell_t9 = v(xdut.xcore.c7)
+let cell_t10 = v(xdut.xcore.c13)
+let cell_t11 = v(xdut.xcore.c11)
+let cell_t12 = v(xdut.xcore.c15)
+let cell_t13 = v(xdut.xcore.c9)
+let cell_t14 = v(xdut.xcore.c14)
+let cell_t15 = v(xdut.xcore.c10)
 let cell_b0 = v(xdut.xcore.cb0)
 let cell_b1 = v(xdut.xcore.cb1)
 let cell_b2 = v(xdut.xcore.cb2)

@@ -45,7 +45,7 @@ def main():
     parser.add_argument("--placement", default="build/layout/placement.txt", help="drawn placement map from make layout")
     args = parser.parse_args()
 
-    switches = select_cells((ROOT / "cells/shim_core.spice").read_text())
+    switches = select_cells((ROOT / "cells/shim_core.spice").read_text(), (ROOT / "cells/shim_steer.spice").read_text())
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
 

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 from logic_bench import search_failures, unknown_outputs  # noqa: E402
 from model_measure import (SELECTS, amplifier_parameters, gm_over_id, placement_map, ramp_error_lsb,  # noqa: E402
-                           read_sequence_output, select_cells, sequence_wrong_steps, write_parameters)
+                           read_sequence_output, select_cells, sequence_wrong_steps, steer_wiring,
+                           write_parameters)
 from shim_measure import MeasureError  # noqa: E402
 
 LSB = 1.2e-3
@@ -151,26 +152,47 @@ def test_write_parameters_refuses_missing_and_nan(tmp_path):
 
 
 # wiring and placement
-CORE = """\
-xst1 c3 spt1 snt1 vg vout vss shim_switch weight=16
-xsb0 cb0 spb0 snb0 vg vout vss shim_switch weight=1
-"""
+STEER = (ROOT / "cells/shim_steer.spice").read_text()
+CORE = (ROOT / "cells/shim_core.spice").read_text()
 
 
 def test_select_cells_reads_the_project_core():
-    switches = select_cells((ROOT / "cells/shim_core.spice").read_text())
+    print("select_cells: the core's steering row")
+    switches = select_cells(CORE, STEER)
     assert len(switches) == 19
     assert switches["t1"] == ("c3", 16)
+    assert switches["t8"] == ("c5", 16)
     assert switches["b0"] == ("cb0", 1)
     assert switches["b3"] == ("cb3", 8)
 
 
+def test_select_cells_follows_the_core_wiring():
+    print("select_cells: cb0 and cb3 crossed at the steering row's pins")
+    crossed = CORE.replace("c15 cb0 cb1 cb2 cb3\n", "c15 cb3 cb1 cb2 cb0\n", 1)
+    assert crossed != CORE
+    switches = select_cells(crossed, STEER)
+    assert switches["b0"] == ("cb3", 1)
+    assert switches["b3"] == ("cb0", 8)
+
+
+def test_steer_wiring_names_each_select_port():
+    print("steer_wiring: ports and pairs")
+    nets, pairs = steer_wiring(CORE, STEER)
+    assert list(nets)[:3] == ["c1", "c2", "c3"]
+    assert nets["vss"] == "vss"
+    assert pairs["t2"] == ("c4", 16)
+
+
 def test_select_cells_refuses_missing_and_doubled_selects():
-    with pytest.raises(MeasureError):
-        select_cells(CORE)
-    full = (ROOT / "cells/shim_core.spice").read_text()
-    with pytest.raises(MeasureError):
-        select_cells(full + "xst1 c4 spt1 snt1 vg vout vss shim_switch weight=16\n")
+    print("select_cells: a pair missing, a pair doubled, no steering row, a short instance")
+    with pytest.raises(MeasureError, match="no switch pair"):
+        select_cells(CORE, STEER.replace("xsb0 cb0", "* xsb0 cb0"))
+    with pytest.raises(MeasureError, match="two switch pairs"):
+        select_cells(CORE, STEER.replace(".ends shim_steer", "xst1 c4 spt1 snt1 vg vout vss shim_switch weight=16\n.ends shim_steer"))
+    with pytest.raises(MeasureError, match="0 steering rows"):
+        select_cells(CORE.replace("shim_steer", "shim_other"), STEER)
+    with pytest.raises(MeasureError, match="nodes for"):
+        select_cells(CORE.replace(" vdd vss shim_steer", " vdd shim_steer"), STEER)
 
 
 def test_placement_map_names_each_unit_by_select():

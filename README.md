@@ -270,6 +270,27 @@ about 5e-11 LSB, so it checks the wiring. `signoff/shim_array_rc.toml` runs the 
 Magic's flat extraction with wire resistance, where the vss drop gives 4.4e-4, 5.5e-4 and
 3.5e-4 LSB at tt, ss_cold and ff_hot against a bound of 0.002 LSB.
 
+## The steering row
+
+`cells/shim_steer.spice` holds the 19 drivers and switch pairs as one leaf block, and
+`layout/shim_steer.tcl` draws it below the array, one 5.0 um column a cell line with the pair at
+the top and its driver beneath. The cell lines leave its top edge where the array's drains
+arrive, so the two join by abutment. The notes on the steering row layout give the placement,
+routing and ports.
+
+![The drawn steering row](doc/shim_steer.png)
+
+The drawn steering row, 99.0 um by 53.3 um, from `make layout-png`.
+
+`signoff run signoff/shim_steer.toml` on 2026-12-20 passed: no DRC violation, an LVS match,
+621 fF of wiring in the merged netlist, and the row's own switch overlap through the 127 to 128
+carry and back (t8 and every binary pair, cell lines on bench sinks, vdrv through 3 kohm and
+15 pF) of 31.7, 28.9 and 43.0 mV at tt, ss_cold and ff_hot. `signoff/shim.toml` simulates the
+row as its extraction. With it the settling bench's switch overlap on the b0 pair falls to 13.7
+mV at tt and -6.4 mV at ss_cold, because the drawn binary gate lines are lighter than the 12 fF
+that the schematic row assumed (see the note on the binary gate lines). That row is in
+`signoff/pending`.
+
 ## Using it
 
 You need the `signoff` command, which is the project's sign-off. Only a run whose last line is
@@ -281,7 +302,7 @@ under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and the array layout, and runs the whole DAC at tt through the logic (settling and function benches) |
-| `make layout` | draws the array, extracts it and writes the merged netlist into `build/layout/` |
+| `make layout` | draws the array and the steering row, extracts them and writes their merged netlists into `build/layout/` |
 | `make flow` | takes the logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make check` | what CI runs: builds, runs the tests of the measurement code and `signoff run` on each configuration in `signoff/` |
 | `make hot-supply` | linearity and margins at 1.08 V and 105 C, slow devices with rppd at both ends and fast devices with rppd low |
@@ -290,7 +311,7 @@ under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 | `make gradient` | the model bench at tt, then the model's INL under a 1 mV threshold gradient for the drawn and a row-by-row placement |
 | `make noise` | output noise at code 128 at the four locked corners, an estimate from .noise (`bench/noise.toml`) |
 | `make plots` | redraws the README's and the datasheet's plots from the last `signoff run` (needs matplotlib) |
-| `make layout-png` | redraws `doc/shim_array.png` (needs KLayout's Python module) |
+| `make layout-png` | redraws `doc/shim_array.png` and `doc/shim_steer.png` (needs KLayout's Python module) |
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
 
@@ -332,7 +353,7 @@ array configurations). That is within the 30 minutes that CI aims at, with littl
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `shim_core` and `shim_dac` are the levels above the leaf blocks |
-| `layout/` | the array's Magic script, its extraction script and the merger of parallel devices |
+| `layout/` | the Magic scripts of the array and the steering row, their extraction script and the merger of parallel devices |
 | `model/` | the real-number SystemVerilog model and the gradient study |
 | `rtl/` | the decoder and update register |
 | `flow/` | the logic's flow configuration, constraints and run script |

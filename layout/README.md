@@ -8,7 +8,7 @@ tied to vss. A substrate tap strip runs under every row.
 
 ![The drawn array](../doc/shim_array.png)
 
-The picture is written by `doc/array_png.py` (`make layout-png`) from the GDS of `make layout`.
+The picture is written by `doc/layout_png.py` (`make layout-png`) from the GDS of `make layout`.
 
 ## Placement
 
@@ -121,3 +121,107 @@ For the array alone, the merged netlist runs near the schematic's speed. A 1 us 
 array at tt with 0.1 ns steps, run by hand in ngspice on one thread, took 6.3 s on the schematic,
 9.0 s on the merged netlist and 104 s on Magic's flat netlist with the 648 devices on their own
 lines.
+
+# SHIM steering row layout
+
+The 19 drivers and switch pairs of `shim_steer` are drawn by `shim_steer.tcl` from the kit's
+generators, one column of 5.0 um a cell line, so that the row has the array's column pitch. Each
+column holds a switch pair at its top and the pair's driver below it. Columns 1 to 15 carry the
+unary lines c1 to c15, and columns 0, -1, -2 and -3 the binary lines cb3, cb2, cb1 and cb0. The
+row is 99.0 um by 53.3 um.
+
+![The drawn steering row](../doc/shim_steer.png)
+
+## Placement
+
+Every device is turned a quarter, so that its gate runs along the row and its source and drain
+contacts lie in strips across the column. A switch is one generated device of 0.5 um by 1 um
+fingers, as many fingers as the schematic's m, stacked upwards from the row's switch line. The
+two switches of a pair stand side by side in the same orientation, the dump switch on the left
+and the output switch on the right, with their sources joined above the fingers. Their drains
+alternate with the sources, and the end stripes are drains, so the cell line carries the smaller
+share of the diffusion.
+
+The driver stacks its ten devices one below the other, each centred in its column. The four vdrv
+PMOS (hold and pull-up of sp, then pull-up and hold of sn) share one n-well that runs along the
+whole row and is tied to vdrv by three tap strips. Below it come the two NMOS stacks on vss and the
+input inverter, whose PMOS sits in a second n-well on vdd at the bottom of the row, 9 um from the
+vdrv well. Devices of one net face each other and share a Metal1 fill, and every source faces its
+rail. The switch band has a substrate tap above and below it, and the driver has two more.
+
+## Routing
+
+Each column has four vertical Metal2 tracks: sn, inb, sp and the select in. A gate reaches its
+track through a Metal1 stub from its end contact. The two 4 um holds are gated through their
+end contacts with a Metal3 hop, which is where sp and sn cross. sp and sn run on up to the gate
+straps of the output and dump switches. The drains of each switch run up in Metal2 over the
+fingers to the vout and vg buses (Metal3, 0.5 um wide), which run along the row above the
+switches and leave at its right end towards the amplifier. Each unary source join rises in
+Metal2 to the top edge. Each binary one rises to its own Metal3 track above the buses, runs to
+its port and rises in Metal4. The vss taps and the three vdrv rails are joined by Metal2 spines at
+the left end.
+
+## Ports
+
+The cell lines leave the top edge at the array's own places, so the array stands directly on the
+row and its drain ports land on the row's cell-line ports. The array's ports lie on its bottom
+edge, so the row sits below it. In the row's frame every column's unary line is at 3.0 um from the
+column's left edge, which is 0.48 um right of the array's drain port in its frame, so the row is
+placed 0.48 um to the left of the array. This keeps the riser clear of the dump switch's drain
+line.
+
+| Port | Layer | Place |
+|---|---|---|
+| c1 ... c15 | Metal2 | top edge, x = 5.0 k + 3.0 um (array: 5.0 k + 2.52 um) |
+| cb0, cb1, cb2, cb3 | Metal4 | top edge, x = 1.98, 1.48, 0.48, -0.52 um (array: 1.5, 1.0, 0.0, -1.0 um) |
+| t1 ... t15, b0 ... b3 | Metal2 | bottom edge, in the column of the cell line each steers |
+| vg, vout | Metal3 | right end of the buses |
+| vdrv | Metal2 | left spine |
+| vdd | Metal1 | left end of the bottom rail |
+| vss | Metal2 | left spine |
+
+The selects come out in the order of the cells, not of the code. Select tk steers the kth cell of
+the switching order (t1 steers c3 in column 3, t7 steers c1 in column 1). The ports are made in
+the schematic's order: c1 ... c15, cb0 ... cb3, t1 ... t15, b0 ... b3, vg, vout, vdrv, vdd, vss.
+
+## Extraction
+
+`extract.tcl` extracts the row as it does the array (`LAYOUT_CELL=shim_steer`), and
+`merged_netlist.py --cell shim_steer` pairs every extracted line with one device of the
+schematic by model, size and wiring. Each line takes the device's schematic path as its name
+(`xst1.xout`, `xdt1.xpup`), and each inner net its path (`xdt1.inb`), so that ngspice, which joins
+instance names with dots, reaches the extracted devices by the same names as in the schematic
+(`@n.xdut.xcore.xsteer.xst1.xout.nsg13_lv_nmos[vth]`). It refuses the netlist unless every
+switch comes out as one line with M equal to its schematic m, and every device is found exactly
+once. The junction areas are left to the model, as for the array.
+
+## Results
+
+Run on 2026-12-20 with `signoff run signoff/shim_steer.toml` from commit a50e214 with the row as
+drawn here (SIGNOFF PASS, 80 s).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation (11 s) |
+| LVS | match (3 s) |
+| Extraction | 621 fF of wiring in the merged netlist, 228 device lines (3 s) |
+| Area | 5277 um² |
+| `make layout`, the row alone | drawing 1.2 s, extraction and merging 2.6 s |
+
+The row's own bench (`bench/steer_carry.sp`) holds vg and vout at each corner's levels from the
+whole DAC, sinks each cell's current from its line with the array's extracted wiring on it, feeds
+vdrv through 3 kohm with 15 pF at the pin (the bias generator's on-switch replica and bypass), and
+takes the selects through the 127 to 128 carry and back with 100 ps edges behind 2 kohm.
+
+| Larger gate overdrive (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Smallest over the five pairs (the row, at least 0) | 31.7 | 28.9 | 43.0 |
+| t8 | 31.7 | 28.9 | 43.0 |
+| b3 | 43.1 | 31.4 | 60.9 |
+| b2 | 51.4 | 34.5 | 71.0 |
+| b1 | 61.4 | 41.7 | 80.5 |
+| b0 | 57.7 | 35.2 | 77.8 |
+| Schematic at tt (`signoff sim ... --schematic`), smallest | 39.8 | | |
+
+The row alone has no estimated loads in its schematic, so the schematic figure is the higher one.
+The whole DAC with the row extracted is compared with the schematic row in the README.
