@@ -47,6 +47,15 @@ xdb2 vdd vss vdrv b2 spb2 snb2 shim_driver
 xsb2 cb2 spb2 snb2 vg vout vss shim_switch weight=4
 xdb3 vdd vss vdrv b3 spb3 snb3 shim_driver
 xsb3 cb3 spb3 snb3 vg vout vss shim_switch weight=8
+
+* gate loads of the binary lines
+* Each binary line carries as many 0.5/1 um gates as a unary one, so that the hold device's
+* coupling lifts every held gate by the same small amount. On a bare b0 line the held gate rose
+* 160 mV above vdrv at ss_cold and the cell node followed it.
+xlb0 spb0 snb0 vss shim_gate_load fingers=15
+xlb1 spb1 snb1 vss shim_gate_load fingers=14
+xlb2 spb2 snb2 vss shim_gate_load fingers=12
+xlb3 spb3 snb3 vss shim_gate_load fingers=8
 .ends shim_steer
 
 * reduced-swing switch driver
@@ -95,3 +104,11 @@ xnin xn in vss vss sg13_lv_nmos w=0.5u l=0.13u
 xout vg sp c vss sg13_lv_nmos w=0.5u l=1u m={weight}
 xdump vdump sn c vss sg13_lv_nmos w=0.5u l=1u m={weight}
 .ends shim_switch
+
+* dummy gates on a switch pair's lines
+.subckt shim_gate_load sp sn vss fingers=1
+
+* the switch's own finger, with source and drain on vss
+xsp vss sp vss vss sg13_lv_nmos w=0.5u l=1u m={fingers}
+xsn vss sn vss vss sg13_lv_nmos w=0.5u l=1u m={fingers}
+.ends shim_gate_load

@@ -18,7 +18,7 @@ proc device {name kind params} {
     cellname rename [magic::gencell_makecell sg13g2::$kind {*}$params] $name
     units microns
 }
-foreach fingers {1 2 4 8 16} {
+foreach fingers {1 2 4 8 12 14 15 16} {
     device steer_switch$fingers sg13_lv_nmos [list w 0.5 l 1 nf $fingers topc 0 botc 1 conn_gates 1]
 }
 device steer_p4 sg13_lv_pmos {w 4 l 0.13}
@@ -119,11 +119,14 @@ proc tap {kind y} {
 
 # switch pair: dump and out side by side, same orientation, fingers stacked upwards from y = 0
 # Even stripes are drains, on a Metal2 line over the fingers; odd stripes are sources, joined in
-# Metal1 on the right and across the pair above the fingers.
+# Metal1 on the right and across the pair above the fingers. Returns the cell line's riser: x and
+# the height where it starts.
 proc switch_pair {origin cell select weight} {
     set fingers $weight
+    set load [expr {16 - $fingers}]
     set top [expr {$fingers * $::finger}]
-    set y_join [expr {$top + 0.8}]
+    set y_join [expr {$top + ($load > 0 ? 0.4 : 0.8)}]
+    set y_load [expr {$y_join + 0.5}]
     set x_dump [expr {$origin + $::x_sn + 0.375}]
     set x_out [expr {$origin + $::x_sp + 0.375}]
     foreach {x name bus} [list $x_dump xdump $::y_vout $x_out xout $::y_vg] {
@@ -147,10 +150,32 @@ proc switch_pair {origin cell select weight} {
         # take the gate strap down to its driver's track
         rect metal1 [expr {$x - 0.455}] [expr {$::y_gate_via - 0.15}] [expr {$x - 0.295}] 0
         pad1 [expr {$x - 0.375}] $::y_gate_via
+
+        # load a binary line with dummy fingers above its switch, every stripe on the tap above
+        # The gate strap runs on up to them, so the source join above the pair goes in Metal3.
+        if {$load > 0} {
+            place steer_switch$load x${select}_${name}_load $x [expr {$y_load + $load * $::finger / 2}] 90
+            for {set stripe 0} {$stripe <= $load} {incr stripe} {
+                set y [expr {$y_load + $stripe * $::finger}]
+                rect metal1 [expr {$x + 0.1}] [expr {$y - 0.13}] [expr {$x + 0.86}] [expr {$y + 0.13}]
+            }
+            rect metal1 [expr {$x + 0.6}] [expr {$y_load - 0.13}] [expr {$x + 0.86}] $::y_tap_high
+            rect metal1 [expr {$x - 0.455}] [expr {$top - 0.3}] [expr {$x - 0.295}] [expr {$y_load + 0.3}]
+        }
     }
-    rect metal1 [expr {$x_dump + 0.6}] [expr {$y_join - 0.15}] [expr {$x_out + 0.86}] [expr {$y_join + 0.15}]
-    via via1 [expr {$origin + $::x_port}] $y_join
-    return $y_join
+
+    # join the sources, straight across in Metal1 or over the load's gate straps in Metal3
+    if {$load > 0} {
+        set x_riser [expr {$x_dump + 0.73}]
+        stack2 $x_riser $y_join
+        stack2 [expr {$x_out + 0.73}] $y_join
+        hwire metal3 $y_join $x_riser [expr {$x_out + 0.73}]
+    } else {
+        set x_riser [expr {$origin + $::x_port}]
+        rect metal1 [expr {$x_dump + 0.6}] [expr {$y_join - 0.15}] [expr {$x_out + 0.86}] [expr {$y_join + 0.15}]
+        via via1 $x_riser $y_join
+    }
+    return [list $x_riser $y_join]
 }
 
 # driver: cross-coupled NAND gates on vdrv over the input inverter, one device a row
@@ -281,8 +306,7 @@ foreach entry $columns {
 set port_x {}
 foreach entry $columns {
     lassign $entry column cell select weight
-    set x [expr {$column * $pitch + $x_port}]
-    set y_join [dict get $joins $cell]
+    lassign [dict get $joins $cell] x y_join
     if {[string match cb* $cell]} {
         set y [expr {$y_vg + 1.2 + 0.6 * [dict get $y_jog $cell]}]
         set target [expr {[dict get $array_binary_x $cell] + $array_offset}]

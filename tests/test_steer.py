@@ -114,9 +114,16 @@ def test_project_row_flattens_to_every_device():
     print("flatten: the project's steering row")
     ports, devices = flatten(read_subcircuits((ROOT / "cells/shim_steer.spice").read_text()), "shim_steer")
     assert len(ports) == 43 and ports[-5:] == ["vg", "vout", "vdrv", "vdd", "vss"]
-    assert len(devices) == 19 * 12
+    assert len(devices) == 19 * 12 + 4 * 2
     multipliers = {path: m for path, _, _, _, _, m in devices}
     assert multipliers["xst1.xout"] == 16 and multipliers["xsb0.xdump"] == 1 and multipliers["xsb3.xout"] == 8
+
+    # every binary line carries the gates of a unary one
+    for bit, weight in enumerate((1, 2, 4, 8)):
+        assert multipliers[f"xsb{bit}.xout"] + multipliers[f"xlb{bit}.xsp"] == 16
+        assert multipliers[f"xsb{bit}.xdump"] + multipliers[f"xlb{bit}.xsn"] == 16
+    nodes = {path: nets for path, nets, *_ in devices}
+    assert nodes["xlb0.xsp"] == ["vss", "spb0", "vss", "vss"] and nodes["xlb3.xsn"] == ["vss", "snb3", "vss", "vss"]
 
 
 # switch overlap through the carry
