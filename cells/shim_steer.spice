@@ -49,9 +49,9 @@ xdb3 vdd vss vdrv b3 spb3 snb3 shim_driver
 xsb3 cb3 spb3 snb3 vg vout vss shim_switch weight=8
 
 * gate loads of the binary lines
-* Each binary line carries as many 0.5/1 um gates as a unary one, so that the hold device's
-* coupling lifts every held gate by the same small amount. On a bare b0 line the held gate rose
-* 160 mV above vdrv at ss_cold and the cell node followed it.
+* Each binary line carries sixteen 0.5/1 um gates, as a unary one does, so that the hold device's
+* coupling lifts every held gate alike. On a bare b0 line the held gate rose 215 mV above vdrv at
+* ss_cold and took the cell node with it.
 xlb0 spb0 snb0 vss shim_gate_load fingers=15
 xlb1 spb1 snb1 vss shim_gate_load fingers=14
 xlb2 spb2 snb2 vss shim_gate_load fingers=12

@@ -282,14 +282,33 @@ routing and ports.
 
 The drawn steering row, 99.0 um by 53.3 um, from `make layout-png`.
 
-`signoff run signoff/shim_steer.toml` on 2026-12-20 passed: no DRC violation, an LVS match,
-621 fF of wiring in the merged netlist, and the row's own switch overlap through the 127 to 128
-carry and back (t8 and every binary pair, cell lines on bench sinks, vdrv through 3 kohm and
-15 pF) of 31.7, 28.9 and 43.0 mV at tt, ss_cold and ff_hot. `signoff/shim.toml` simulates the
-row as its extraction. With it the settling bench's switch overlap on the b0 pair falls to 13.7
-mV at tt and -6.4 mV at ss_cold, because the drawn binary gate lines are lighter than the 12 fF
-that the schematic row assumed (see the note on the binary gate lines). That row is in
-`signoff/pending`.
+`signoff run signoff/shim_steer.toml` on 2026-12-20 (row of commit b9b5011) passed: no DRC
+violation, 236 devices and 43 ports matched in LVS, 672 fF of wiring in the merged netlist, and
+the row's own switch overlap through the 127 to 128 carry and back (t8 and every binary pair,
+cell lines on bench sinks, vdrv through 3 kohm and 15 pF) of 30.5, 27.9 and 40.1 mV at tt,
+ss_cold and ff_hot. Each binary sp and sn line carries dummy fingers on vss that bring it to the
+sixteen switch gates of a unary line. Without them the drawn binary lines were light enough for
+the held gate to overshoot, and the b0 pair's switch overlap fell to -6.4 mV at ss_cold (see the
+note on the binary gate lines).
+
+`signoff/shim.toml` simulates the row as its extraction. With it the switch rows of the settling
+bench are met at every corner. Figures from `signoff sim signoff/shim.toml settling --corner
+CORNER --samples 0 -j 1` on 2026-12-20 at commit b9b5011, array and row extracted, bias and
+amplifier as schematics, with the worse of the two skews:
+
+| Row | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
+|---|---|---|---|---|---|---|
+| `switch_overlap` (mV) | at least 0 | 29.4 | 25.6 | 30.8 | 36.9 | 49.4 |
+| `switch_overlap_with_skew` (mV) | at least 0 | 27.2 | 26.3 | 29.8 | 35.5 | 48.2 |
+| `carry_excursion` (LSB) | at most 0.5 | 0.016 | 0.108 | 0.185 | 0.028 | 0.010 |
+| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.108 | 0.178 | 0.265 | 0.128 | 0.015 |
+| 127 to 128 settling (ns) | at most 500 | 70.4 | 67.1 | 62.3 | 99.6 | 69.9 |
+| `settling_with_skew` (ns) | at most 500 | 71.8 | 68.7 | 64.1 | 100.2 | 72.3 |
+
+Against the schematic row in the results above, the loaded binary lines draw more charge from
+vdrv at the carry, so the carry excursion and the settling time grow. The linearity bench at
+ss_cold gave a DNL of 0.0020 LSB and a cell margin of 76.0 mV, and the function bench at tt no
+wrong step, in runs of the same commit. The other benches were not run at this commit.
 
 ## Using it
 

@@ -127,8 +127,9 @@ lines.
 The 19 drivers and switch pairs of `shim_steer` are drawn by `shim_steer.tcl` from the kit's
 generators, one column of 5.0 um a cell line, so that the row has the array's column pitch. Each
 column holds a switch pair at its top and the pair's driver below it. Columns 1 to 15 carry the
-unary lines c1 to c15, and columns 0, -1, -2 and -3 the binary lines cb3, cb2, cb1 and cb0. The
-row is 99.0 um by 53.3 um.
+unary lines c1 to c15, and columns 0, -1, -2 and -3 the binary lines cb3, cb2, cb1 and cb0. A
+binary column also holds the dummy gates of its lines above its switches. The row is 99.0 um by
+53.3 um.
 
 ![The drawn steering row](../doc/shim_steer.png)
 
@@ -142,6 +143,12 @@ and the output switch on the right, with their sources joined above the fingers.
 alternate with the sources, and the end stripes are drains, so the cell line carries the smaller
 share of the diffusion.
 
+Each binary switch has a second generated device of the same fingers above it, 16 less its
+weight fingers (15, 14, 12 and 8 on b0 to b3), so that each binary sp and sn line carries
+sixteen gates as a unary line does (see the note on the binary gate lines). Every stripe of
+these dummy fingers is tied in Metal1 to the substrate tap above the switch band, so their
+source, drain and bulk are on vss.
+
 The driver stacks its ten devices one below the other, each centred in its column. The four vdrv
 PMOS (hold and pull-up of sp, then pull-up and hold of sn) share one n-well that runs along the
 whole row and is tied to vdrv by three tap strips. Below it come the two NMOS stacks on vss and the
@@ -154,11 +161,13 @@ rail. The switch band has a substrate tap above and below it, and the driver has
 Each column has four vertical Metal2 tracks: sn, inb, sp and the select in. A gate reaches its
 track through a Metal1 stub from its end contact. The two 4 um holds are gated through their
 end contacts with a Metal3 hop, which is where sp and sn cross. sp and sn run on up to the gate
-straps of the output and dump switches. The drains of each switch run up in Metal2 over the
-fingers to the vout and vg buses (Metal3, 0.5 um wide), which run along the row above the
-switches and leave at its right end towards the amplifier. Each unary source join rises in
-Metal2 to the top edge. Each binary one rises to its own Metal3 track above the buses, runs to
-its port and rises in Metal4. The vss taps and the three vdrv rails are joined by Metal2 spines at
+straps of the output and dump switches, and in a binary column the straps run on up to the
+dummy fingers. The drains of each switch run up in Metal2 over the fingers to the vout and vg
+buses (Metal3, 0.5 um wide), which run along the row above the switches and leave at its right
+end towards the amplifier. Each unary source join is a Metal1 strip across the pair, and rises
+in Metal2 to the top edge. A binary pair's gate straps pass where that strip would run, so its
+sources are joined in Metal3 instead, and the line rises in Metal2 from the dump switch's source
+strap to its own Metal3 track above the buses, runs to its port and rises in Metal4. The vss taps and the three vdrv rails are joined by Metal2 spines at
 the left end.
 
 ## Ports
@@ -197,16 +206,18 @@ once. The junction areas are left to the model, as for the array.
 
 ## Results
 
-Run on 2026-12-20 with `signoff run signoff/shim_steer.toml` from commit a50e214 with the row as
-drawn here (SIGNOFF PASS, 80 s).
+Run on 2026-12-20 with `signoff run signoff/shim_steer.toml` on the row of commit b9b5011, as
+drawn here (SIGNOFF PASS, 83 s).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (11 s) |
-| LVS | match (3 s) |
-| Extraction | 621 fF of wiring in the merged netlist, 228 device lines (3 s) |
+| LVS | 236 devices and 43 ports match (2 s) |
+| Extraction | 672 fF of wiring in the merged netlist, 236 device lines (2 s) |
 | Area | 5277 um² |
-| `make layout`, the row alone | drawing 1.2 s, extraction and merging 2.6 s |
+| `make layout`, the row alone | drawing 1.3 s, extraction and merging 3.2 s |
+
+Every sp and sn line carries 11.8 to 13.1 fF of wiring in the merged netlist, binary or unary.
 
 The row's own bench (`bench/steer_carry.sp`) holds vg and vout at each corner's levels from the
 whole DAC, sinks each cell's current from its line with the array's extracted wiring on it, feeds
@@ -215,13 +226,16 @@ takes the selects through the 127 to 128 carry and back with 100 ps edges behind
 
 | Larger gate overdrive (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Smallest over the five pairs (the row, at least 0) | 31.7 | 28.9 | 43.0 |
-| t8 | 31.7 | 28.9 | 43.0 |
-| b3 | 43.1 | 31.4 | 60.9 |
-| b2 | 51.4 | 34.5 | 71.0 |
-| b1 | 61.4 | 41.7 | 80.5 |
-| b0 | 57.7 | 35.2 | 77.8 |
-| Schematic at tt (`signoff sim ... --schematic`), smallest | 39.8 | | |
+| Smallest over the five pairs (the row, at least 0) | 30.5 | 27.9 | 40.1 |
+| t8 | 30.5 | 27.9 | 40.1 |
+| b3 | 39.7 | 37.6 | 51.3 |
+| b2 | 42.5 | 40.0 | 53.4 |
+| b1 | 45.1 | 42.4 | 57.4 |
+| b0 | 42.3 | 39.0 | 52.7 |
+| Schematic at tt (`signoff sim ... --schematic`), smallest | 37.1 | | |
 
 The row alone has no estimated loads in its schematic, so the schematic figure is the higher one.
-The whole DAC with the row extracted is compared with the schematic row in the README.
+The schematic figure comes from `signoff sim signoff/shim_steer.toml steer --corner tt
+--schematic --samples 0 -j 1` on the same commit. The binary pairs now switch as slowly as a
+unary one, so they keep less overlap here than with bare lines (35.2 to 80.5 mV before), and
+t8 keeps 1 to 3 mV less than before. The whole DAC with the row extracted is compared with the schematic row in the README.
