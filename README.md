@@ -273,6 +273,46 @@ about 5e-11 LSB, so it checks the wiring. `signoff/shim_array_rc.toml` runs the 
 Magic's flat extraction with wire resistance, where the vss drop gives 4.4e-4, 5.5e-4 and
 3.5e-4 LSB at tt, ss_cold and ff_hot against a bound of 0.002 LSB.
 
+## The steering row
+
+`cells/shim_steer.spice` holds the 19 drivers and switch pairs as one leaf block, and
+`layout/shim_steer.tcl` draws it below the array, one 5.0 um column a cell line with the pair at
+the top and its driver beneath. The cell lines leave its top edge where the array's drains
+arrive, so the two join by abutment. The notes on the steering row layout give the placement,
+routing and ports.
+
+![The drawn steering row](doc/shim_steer.png)
+
+The drawn steering row, 99.0 um by 53.3 um, from `make layout-png`.
+
+`signoff run signoff/shim_steer.toml` on 2026-12-20 (row of commit b9b5011) passed: no DRC
+violation, 236 devices and 43 ports matched in LVS, 672 fF of wiring in the merged netlist, and
+the row's own switch overlap through the 127 to 128 carry and back (t8 and every binary pair,
+cell lines on bench sinks, vdrv through 3 kohm and 15 pF) of 30.5, 27.9 and 40.1 mV at tt,
+ss_cold and ff_hot. Each binary sp and sn line carries dummy fingers on vss that bring it to the
+sixteen switch gates of a unary line. Without them the drawn binary lines were light enough for
+the held gate to overshoot, and the b0 pair's switch overlap fell to -6.4 mV at ss_cold (see the
+note on the binary gate lines).
+
+`signoff/shim.toml` simulates the row as its extraction. With it the switch rows of the settling
+bench are met at every corner. Figures from `signoff sim signoff/shim.toml settling --corner
+CORNER --samples 0 -j 1` on 2026-12-20 at commit b9b5011, array and row extracted, bias and
+amplifier as schematics, with the worse of the two skews:
+
+| Row | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
+|---|---|---|---|---|---|---|
+| `switch_overlap` (mV) | at least 0 | 29.4 | 25.6 | 30.8 | 36.9 | 49.4 |
+| `switch_overlap_with_skew` (mV) | at least 0 | 27.2 | 26.3 | 29.8 | 35.5 | 48.2 |
+| `carry_excursion` (LSB) | at most 0.5 | 0.016 | 0.108 | 0.185 | 0.028 | 0.010 |
+| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.108 | 0.178 | 0.265 | 0.128 | 0.015 |
+| 127 to 128 settling (ns) | at most 500 | 70.4 | 67.1 | 62.3 | 99.6 | 69.9 |
+| `settling_with_skew` (ns) | at most 500 | 71.8 | 68.7 | 64.1 | 100.2 | 72.3 |
+
+Against the schematic row in the results above, the loaded binary lines draw more charge from
+vdrv at the carry, so the carry excursion and the settling time grow. The linearity bench at
+ss_cold gave a DNL of 0.0020 LSB and a cell margin of 76.0 mV, and the function bench at tt no
+wrong step, in runs of the same commit. The other benches were not run at this commit.
+
 ## Using it
 
 You need the `signoff` command, which is the project's sign-off. Only a run whose last line is
@@ -284,7 +324,7 @@ under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and the array layout, and runs the whole DAC at tt through the logic (settling and function benches) |
-| `make layout` | draws the array, extracts it and writes the merged netlist into `build/layout/` |
+| `make layout` | draws the array and the steering row, extracts them and writes their merged netlists into `build/layout/` |
 | `make flow` | takes the logic through the stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make check` | what CI runs: builds, runs the tests of the measurement code and `signoff run` on each configuration in `signoff/` |
 | `make hot-supply` | linearity and margins at 1.08 V and 105 C, slow devices with rppd at both ends and fast devices with rppd low |
@@ -294,7 +334,7 @@ under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 | `make gradient` | the model bench at tt, then the model's INL under a 1 mV threshold gradient for the drawn and a row-by-row placement |
 | `make noise` | output noise at code 128 at the four locked corners, an estimate from .noise (`bench/noise.toml`) |
 | `make plots` | redraws the README's and the datasheet's plots from the last `signoff run` (needs matplotlib) |
-| `make layout-png` | redraws `doc/shim_array.png` (needs KLayout's Python module) |
+| `make layout-png` | redraws `doc/shim_array.png` and `doc/shim_steer.png` (needs KLayout's Python module) |
 
 `.ci/run` installs what is missing, runs `make check` and prints `signoff/pending`.
 
@@ -368,7 +408,7 @@ take about 1610 s (27 min). This is an estimate from the runs above, not a measu
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `shim_core` and `shim_dac` are the levels above the leaf blocks |
-| `layout/` | the array's Magic script, its extraction script and the merger of parallel devices |
+| `layout/` | the Magic scripts of the array and the steering row, their extraction script and the merger of parallel devices |
 | `model/` | the real-number SystemVerilog model and the gradient study |
 | `rtl/` | the decoder and update register |
 | `flow/` | the logic's flow configuration, constraints and run script |
