@@ -16,6 +16,11 @@ sunk from the virtual ground vg of a two-stage Miller amplifier, and its rppd fe
 Rf turns it into vout above the reference level vref. Every cell that is not selected dumps its
 current into vout, so the output stage carries the same current at every code.
 
+Every level inside the IP is referred to vss, so vout rejects the supply by 50 dB or more. vout
+at code 255 is held at about 0.88 V, a level that neither the process nor the rppd sheet
+resistance moves, and vref is that level less a replica of the span, so the output keeps its
+swing at 1.08 V whatever the sheet resistance.
+
 Block diagram
 -------------
 
@@ -25,13 +30,12 @@ Block diagram
           |
     shim_logic        decode and register on the rising clock edge (SystemVerilog)
           |  t1..t15 thermometer, b0..b3 binary
-    shim_driver x19   cross-coupled gates on vdrv
-          |  sp, sn
-    shim_switch x19   0.5/1 um NMOS pair: cell current to vg or to vout
+    shim_steer        19 drivers (cross-coupled gates on vdrv) and 19 switch pairs
+          |           (0.5/1 um NMOS): cell current to vg or to vout, drawn as one row
           |  c1..c15, cb0..cb3
     shim_array        255 units under cascodes, common centroid
           ^  vbn, vbc
-    shim_bias  <----- iref 10 uA: reference, ptat levels for vref, vbc and vdrv, low-supply clamp
+    shim_bias  <----- iref 10 uA: reference loop, levels referred to vss for vref, vbc and vdrv
           |  vref, vdrv, vbamp
     shim_amp          vg held at vref, Rf from vout to vg, vout = vref + I(vg) x Rf
           |
@@ -62,7 +66,7 @@ Ports
    * - iref
      - shim_dac
      - input
-     - 10 uA sourced into the pin, which sits at 0.5 to 0.9 V
+     - 10 uA sourced into the pin, which the IP holds at 0.44 to 0.66 V
    * - t1 ... t15, b0 ... b3
      - shim_dac
      - input
@@ -114,10 +118,18 @@ Operating conditions
      -
      - 10 uA
      -
-   * - Reference source impedance
-     - 10 Mohm in parallel with 1 pF or higher
+   * - Reference source output impedance
+     - 10 Mohm
      -
      -
+   * - Room that the reference source needs below vdd
+     -
+     -
+     - 0.35 V
+   * - Coupling from a switching line onto the iref route
+     -
+     -
+     - 1 fF
    * - Update clock
      -
      - 1 MHz
@@ -129,10 +141,20 @@ Operating conditions
 
 The reference current sets every cell current, so the span and the LSB scale with it, while
 monotonicity does not depend on it. You need a source on vdd that sources 10 uA into iref with an
-output impedance of 10 Mohm or more and stays in regulation with the pin at 0.9 V. The benches
-model it as 10 uA in parallel with 10 Mohm and 1 pF, and the power-up bench feeds it through a
-PMOS mirror on vdd, so that iref rises with the supply as a chip's reference would. With such a
-source the IP starts from a dead supply without a start-up pin.
+output impedance of 10 Mohm or more and stays in regulation with the pin 0.35 V below vdd. A
+low-voltage cascoded PMOS mirror does this: the IP holds the pin at 0.44 to 0.66 V, which leaves
+such a source 0.42 V or more at every corner. The source's output impedance also sets part of the
+supply rejection at code 255: with 10 Mohm a 1 V supply change moves iref by 0.1 uA, which moves
+vout at code 255 by about 3 mV. The benches of the supply rejection, the span and the recovery
+feed iref from such a mirror on the DAC's own vdd (116 Mohm or more at the corners), the other
+benches model it as 10 uA in parallel with 10 Mohm and 1 pF, and the power-up bench feeds it
+through a PMOS mirror on vdd. With such a source the IP starts from a dead supply without a
+start-up pin.
+
+The pin carries about 8.5 pF inside the IP, so 1 fF from a select's edge moves it by about 0.14 mV,
+and the reference loop takes the unit gate back within a microsecond. Route iref between two vss lines, away from the selects and the clock. The recovery
+figures below hold with 1 fF from a switching select onto the pin, so keep the coupling of your
+route from any switching line to 1 fF or less.
 
 Results
 -------
@@ -140,10 +162,12 @@ Results
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, rppd high), ss_cold_low_res
 (1.08 V, -40 C, rppd low), ff_hot (1.32 V, 105 C, rppd low) and ff at 1.08 V, 105 C with rppd
 high, where the array's stack has the least room. The table's figures come from
-``signoff run signoff/shim.toml`` on 2026-12-20 at commit 6a3b649, in which the bias, amplifier, drivers and switches are schematics and the current-cell array is
-its drawn extraction; the column "From" says what was simulated. The supply current at corners
-other than tt is the idle current after power-up at code 255 (startup bench). The span row
-binds at the slow corners only.
+``signoff run signoff/shim.toml``, run by ``.ci/run`` in a fresh clone of commit e7233b6 on
+2026-12-21, in which the bias generator and the amplifier are schematics and the current-cell
+array and the steering row are their drawn extractions; the column "From" says what was
+simulated. The supply current at corners other than tt is the idle current after power-up at
+code 255 (startup bench). The span row binds at the slow corners only. The supply rejection is
+the worse of codes 0 and 255, and the update of the last row the worse of 0 to 254 and 255 to 1.
 
 .. list-table::
    :header-rows: 1
@@ -163,87 +187,111 @@ binds at the slow corners only.
      -
      -
      -
-     - schematic, array extracted
+     - schematic, array and row extracted
    * - DNL magnitude (LSB)
      - at most 0.5
+     - 0.0038
+     - 0.0060
+     - 0.0026
      - 0.0035
-     - 0.0011
-     - 0.0001
-     - 0.0114
-     - 0.0085
-     - schematic, array extracted
+     - 0.0046
+     - schematic, array and row extracted
    * - INL magnitude, end-point (LSB)
      - at most 1
      - 0.0037
-     - 0.0011
-     - 0.0005
-     - 0.0117
-     - 0.0074
-     - schematic, array extracted
+     - 0.0064
+     - 0.0022
+     - 0.0049
+     - 0.0042
+     - schematic, array and row extracted
    * - Span (mV)
      - at least 250
-     - 284.2
-     - 307.8
-     - 253.1
-     - 262.0
-     - 317.9
-     - schematic, array extracted
+     - 290.3
+     - 315.2
+     - 259.5
+     - 266.6
+     - 324.1
+     - schematic, array and row extracted
    * - LSB (mV)
      -
-     - 1.115
-     - 1.207
-     - 0.992
-     - 1.027
-     - 1.247
-     - schematic, array extracted
+     - 1.138
+     - 1.236
+     - 1.017
+     - 1.045
+     - 1.271
+     - schematic, array and row extracted
    * - vref, the code 0 level (mV)
      -
-     - 615
-     - 551
-     - 509
-     - 679
-     - 563
-     - schematic, array extracted
+     - 590
+     - 586
+     - 623
+     - 564
+     - 533
+     - schematic, array and row extracted
    * - 127 to 128 settling to 0.5 LSB (ns)
      - at most 500
      - 49.1
-     - 49.5
-     - 47.2
-     - 73.0
-     - 52.1
-     - schematic, array extracted
+     - 48.9
+     - 42.9
+     - 52.6
+     - 57.8
+     - schematic, array and row extracted
    * - Loop phase margin into 10 pF (deg)
      - at least 55
-     - 78.4
-     - 81.3
-     - 80.2
-     - 75.2
-     - 78.3
-     - schematic, array extracted
+     - 77.7
+     - 80.6
+     - 79.4
+     - 74.5
+     - 78.2
+     - schematic, array and row extracted
    * - Loop unity-gain frequency (MHz)
      -
-     - 4.9
+     - 5.0
+     - 5.0
+     - 5.5
      - 4.8
-     - 5.1
-     - 4.8
-     - 3.9
-     - schematic, array extracted
+     - 3.7
+     - schematic, array and row extracted
    * - Power-up to 0.5 LSB (us)
      - at most 20
-     - 5.23
-     - 5.52
-     - 5.62
-     - 5.53
-     - 5.64
-     - schematic, array extracted
+     - 5.18
+     - 5.44
+     - 5.28
+     - 5.18
+     - 5.21
+     - schematic, array and row extracted
    * - Supply current (mA)
      - at most 0.9 at tt
-     - 0.524
-     - 0.497
-     - 0.508
-     - 0.584
-     - 0.520
-     - schematic, array extracted
+     - 0.622
+     - 0.634
+     - 0.654
+     - 0.649
+     - 0.626
+     - schematic, array and row extracted
+   * - Supply rejection, vout/vdd at 1 kHz (dB)
+     -
+     - -52.8
+     - -57.8
+     - -54.4
+     - -52.4
+     - -53.0
+     - schematic, array and row extracted, iref from a cascoded source
+   * - Room below vdd at the iref pin (mV)
+     -
+     - 632
+     - 420
+     - 422
+     - 883
+     - 635
+     - schematic, array and row extracted, iref from a cascoded source
+   * - vout 1 us after a full-scale update, from its settled level (LSB)
+     -
+     - 0.015
+     - 0.023
+     - 0.012
+     - 0.014
+     - 0.017
+     - schematic, array and row extracted, iref from a cascoded source
    * - Wrong steps through the logic
      - 0
      - 0
@@ -251,15 +299,15 @@ binds at the slow corners only.
      - 0
      - 0
      - 0
-     - schematic, array extracted, logic in Icarus
+     - schematic, array and row extracted, logic in Icarus
    * - Model minus transistors, ramp 112 to 143 (LSB)
      - at most 0.25
-     - 0.0057
-     - 0.0030
-     - 0.0025
-     - 0.0272
-     - 0.0064
-     - model against the schematic
+     - 0.0085
+     - 0.0049
+     - 0.0044
+     - 0.0184
+     - 0.0220
+     - model against the transistors
    * - Wrong steps of the model on the search
      - 0
      - 0
@@ -270,9 +318,13 @@ binds at the slow corners only.
      - model
 
 At 1.08 V and 105 C, which the operating range allows but none of these corners combines, the
-same run gives DNL 0.0075 LSB or less, INL 0.0067 LSB or less and an output swing of 54 mV or
-more above the output device's saturation on slow devices with rppd high, 97 mV or more
-elsewhere.
+same run gives DNL 0.0067 LSB or less, INL 0.0063 LSB or less, an output swing of 63.7 mV or
+more above the output device's saturation, a supply rejection of -50.0 dB or better and 527 mV
+or more of room at the iref pin, on slow devices with rppd at both ends and fast devices with
+rppd low.
+
+Over 40 Monte Carlo samples at ss_cold_low_res, with iref from the cascoded source, the span lies
+between 255.7 and 269.9 mV, with a mean of 263.2 mV and a standard deviation of 3.2 mV (same run).
 
 The output noise at code 128 is an estimate from ngspice's .noise on the held code, because
 ngspice has no periodic noise analysis. It includes the benches' 10 Mohm reference source
@@ -287,7 +339,8 @@ Monte Carlo at the slow cold corner
 -----------------------------------
 
 Mismatch was simulated with the kit's statistical models, 40 fixed-seed samples at ss_cold,
-array extracted (same run). Every sample is monotonic: no DNL reaches -0.9 LSB.
+array and steering row extracted (same run). Every sample is monotonic: no DNL reaches
+-0.9 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -297,13 +350,13 @@ array extracted (same run). Every sample is monotonic: no DNL reaches -0.9 LSB.
      - Standard deviation
      - Worst
    * - Most negative DNL (LSB)
-     - -0.27
+     - -0.26
      - 0.12
-     - -0.68
+     - -0.50
    * - Largest INL magnitude (LSB)
-     - 0.53
-     - 0.18
-     - 1.08
+     - 0.54
+     - 0.16
+     - 0.94
 
 .. image:: linearity_monte_carlo.png
 
@@ -316,8 +369,8 @@ Transfer curve, DNL and INL
 
 .. image:: dnl_inl.png
 
-Nominal devices, array extracted, same run. vout rises from vref at code 0 by the span at code
-255, and DNL and INL stay within 0.012 LSB at every corner. The small sawtooth of the DNL
+Nominal devices, array and steering row extracted, same run. vout rises from vref at code 0 by
+the span at code 255, and DNL and INL stay within 0.007 LSB at every corner. The small sawtooth of the DNL
 repeats every 16 codes.
 
 The 127 to 128 update
@@ -325,13 +378,13 @@ The 127 to 128 update
 
 .. image:: settling.png
 
-The 127 to 128 update through the logic at tt, ss_cold and ff_hot, array extracted, same run,
-in LSB from the output at the end of the clock period. The grey band is the 0.5 LSB within which
-the output is settled 47 to 73 ns after the clock edge. The output never moves more than 0.06 LSB
-the wrong way on this carry (0.15 LSB with the binary selects 0.3 ns early). After a large
-step, vout swings slowly by a few mV for about a microsecond, set by the bias generator's
-reference follower loop (51.9 deg of phase margin at tt). If you read vout less than a
-microsecond after a step of many codes, allow for it.
+The 127 to 128 update through the logic at tt, ss_cold and ff_hot, array and steering row
+extracted, same run, in LSB from the output at the end of the clock period. The grey band is the
+0.5 LSB within which the output is settled 43 to 58 ns after the clock edge. The output never
+moves more than 0.17 LSB the wrong way on this carry (0.25 LSB with the binary selects 0.3 ns
+early). 1 us after a full-scale update (0 to 254 or 255 to 1) vout is within 0.023 LSB of its
+settled level at every corner, so a one-code step read a microsecond after a jump moves the right
+way.
 
 Loop gain
 ---------
@@ -339,9 +392,9 @@ Loop gain
 .. image:: loop.png
 
 The output amplifier's loop gain at code 128 into 10 pF, same run. The low-frequency loop gain
-is 72 to 82 dB, the unity-gain frequency 3.9 to 5.1 MHz and the phase margin 75.2 deg or more
-(worst of codes 0, 128 and 255) at every corner. The bias generator's own loops have 47.5 deg
-(reference follower) and 59.1 deg (low-supply clamp, active only at 1.08 V and 105 C) or more.
+is 73 to 81 dB, the unity-gain frequency 3.7 to 5.5 MHz and the phase margin 74.5 deg or more
+(worst of codes 0, 128 and 255) at every corner. The bias generator's reference loop, which holds
+the iref pin, has 55.5 deg or more at every corner and at 1.08 V and 105 C.
 
 Power-up
 --------
@@ -349,9 +402,9 @@ Power-up
 .. image:: startup.png
 
 The supply ramps from 0 V to its corner value in 5 us with code 170 held and iref fed from a
-PMOS mirror on vdd, array extracted, same run. vout is within 0.5 LSB of its settled level 5.2
-to 5.6 us after the ramp starts at every corner, for codes 0, 170 and 255. No start-up circuit
-or enable is needed.
+PMOS mirror on vdd, array and steering row extracted, same run. vout is within 0.5 LSB of its
+settled level 5.2 to 5.4 us after the ramp starts at every corner, for codes 0, 170 and 255. The
+bias generator has a start-up device of its own, so no start-up pin or enable is needed.
 
 The drawn array
 ---------------
@@ -369,7 +422,20 @@ KLayout deck, an LVS match, and 2056 fF of wiring. Each unary cell's current lie
 5e-11 LSB of 16 mean units on the merged extraction, and within 5.5e-4 LSB on Magic's flat extraction
 with wire resistance. A linear threshold gradient of 1 mV from one edge of the array to the other
 gives an INL of 0.0007 LSB in x or y for this placement, against 0.60 LSB in y for a plain
-row-by-row placement of the same cells (model, ``make gradient`` on 2026-12-20).
+row-by-row placement of the same cells (model, ``make gradient`` on 2026-12-20, with the bias
+generator before the one referred to vss).
+
+The drawn steering row
+----------------------
+
+.. image:: shim_steer.png
+
+The 19 drivers and switch pairs are drawn as one row below the array (``layout/shim_steer.tcl``),
+one 5.0 um column for each cell line, so the array's drains and the row's cell lines join by
+abutment. Each binary select line carries dummy switch fingers that load it like a unary line.
+The row measures 99.0 um by 53.3 um. ``signoff run signoff/shim_steer.toml`` in the same
+``.ci/run`` found no DRC violation, an LVS match and 672 fF of wiring, and every figure above
+simulates its extraction.
 
 Using the model
 ---------------
@@ -425,7 +491,7 @@ simulation with ``$fatal``. To see the effect of a threshold gradient, give the 
 builds from the drawn map and the core's wiring) with ``+gradient_x_mv`` and ``+gradient_y_mv``, in mV from one edge of the
 array to the other.
 
-On the 32-code ramp 112 to 143 across the mid-scale carry the model lies within 0.027 LSB of
+On the 32-code ramp 112 to 143 across the mid-scale carry the model lies within 0.022 LSB of
 the transistors at every corner, and it makes no wrong step on the search sequence (same run):
 
 .. image:: model_ramp.png
@@ -451,15 +517,14 @@ with no routing or DRC violation. The design has 19 registers on a 160 um by 160
 Limits of this release
 ----------------------
 
-- At 1.08 V and 105 C the array's cells stand 18 to 29 mV out of triode, below the 50 mV that
-  the design's own margin rows ask for. The supply cannot hold the cell stack and the output
-  swing there with 50 mV each once rppd is at its high end. No linearity or step figure suffers
-  at those points.
-- Under mismatch one of 40 samples at ss_cold has a DNL of -0.68 LSB and one an INL of
-  1.08 LSB. Both are monotonic.
-- The bias generator has no drawn layout. Its low-supply clamp loses phase margin with added
-  capacitance on its internal nodes (about 1 pF brings it to a few degrees), so keep those nodes short
-  when you draw it.
-- Only the current-cell array is drawn. The other blocks were simulated as schematics with
-  estimated wire loads.
+- At 105 C the array's cells stand less than 50 mV out of triode, the margin that the design's own
+  rows ask for: 16.7 mV at ff_hot, and at 1.08 V down to -29.7 mV (the on switch, fast devices,
+  rppd high) and -10.4 mV (slow devices, rppd high). vout at code 255 is held at a level referred
+  to vss so that the output keeps its swing at 1.08 V, so at 105 C the cell stack gets the same
+  room at 1.32 V as at 1.08 V. No linearity or step figure suffers at those points (DNL
+  0.0067 LSB or less, every step right).
+- Under mismatch one of 40 samples at ss_cold has a DNL of -0.50 LSB, and the largest INL is
+  0.94 LSB. Every sample is monotonic.
+- The bias generator and the amplifier have no drawn layout. They were simulated as schematics
+  with estimated wire loads. The array and the steering row are drawn and simulated extracted.
 - Noise figures are estimates from .noise on a held code.

@@ -8,7 +8,10 @@ come from a second reading of the plan, and findings 14 to 18 were met while the
 was built. Findings 19 to 25 come from a reading of the first cut run at points that the locked
 corners did not visit (rppd at the other end of its spread from the MOS corner, 1.08 V at 105 C,
 and the settling deck with inner nodes saved), and from drawing the array. Findings 26 to 28 come from the stability bench of the bias loops,
-the model bench and the runs at crossed corners. No limit of the
+the model bench and the runs at crossed corners. Findings 29 to 32 come from a review of the
+finished specification that ran the design in a chip's surroundings (a transistor reference
+source on the same supply, large updates followed by one-code steps, a Monte Carlo of the span),
+and findings 33 to 37 were met while those were repaired and the steering row was drawn. No limit of the
 specification was eased for any of them.
 
 Runs are named by their command. Unless a row says otherwise, they are schematic runs of
@@ -175,7 +178,8 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
      - Cross-coupled NAND gates on vdrv, so a gate falls only once its partner has nearly risen,
        and a 15 pF vdrv bypass (see the note on the driver breaking before it makes).
      - ``switch_overlap``, ``carry_excursion`` and their rows with the binary selects 0.3 ns
-       early and late, at every corner. The overlap row is not met yet (pending).
+       early and late, at every corner, all met since the narrower switches (see the note on the
+       driver breaking before it makes).
    * - 23
      - The start-up bench did not start from a dead supply. Its ideal reference source held
        iref at 2.59 V while vdd was 0 V.
@@ -208,7 +212,9 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
        that its one-copy lift crosses unity (clamp 58.7 deg or more). The follower keeps its
        4.5 pF pin capacitor (47.4 deg or more).
      - ``bias_loops`` bench: ``follower_phase_margin`` at every corner and at 1.08 V, 105 C,
-       ``clamp_phase_margin`` at 1.08 V, 105 C, ``clamp_idle`` elsewhere.
+       ``clamp_phase_margin`` at 1.08 V, 105 C, ``clamp_idle`` elsewhere. The follower and the
+       clamp are gone since findings 29 to 31, and ``reference_phase_margin`` judges the
+       reference loop that replaced them.
    * - 27
      - The first parameters of the real-number model put it 0.93 LSB off the transistors at tt:
        cell currents read with the drains at vref were 0.64 % high, and the loop's AC gain
@@ -226,3 +232,85 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
      - minor
      - Listed with the rows that they belong to (see the guide to the crossed corners).
      - ``make crossed``, outside CI.
+   * - 29
+     - vout followed the supply: vout/vdd at 1 kHz was -22 dB at tt and -5.2 dB at ss, 1.32 V,
+       105 C, rppd high, where the low-supply clamp drew current. The levels came from PMOS copies
+       on vdd into rppd, and the clamp pulled vref with vdd to hold the output window at 1.08 V
+       and 105 C.
+     - serious
+     - The clamp is gone. vout at code 255 is a level referred to vss, twice the difference of
+       the gate-source voltages of a thick-oxide and a thin-oxide NMOS scaled by rppd, and vref
+       is that level less a replica of the span (15 unit currents in 17 times Rf). Every level is
+       fed from a cascoded PMOS copy or is referred to vss. The cell margins at 105 C pay for it
+       (cell margin attempt 5).
+     - ``psrr`` at every corner and ``psrr_hot_supply`` (-50.0 dB or better), with iref from a
+       cascoded PMOS source on the same vdd; ``output_window`` and ``bias_margin`` rows; psrr at
+       the crossed corners.
+   * - 30
+     - The reference loop rang after a large update: at ff_hot vout was 0.82 LSB off its
+       settled level 1 us after 0 to 255, because vg's dip reached the unit gate through vbamp
+       and the input pair, and 0 to 127 then 127 to 128 moved +0.72 LSB.
+     - serious
+     - The amplifier's bias line vbamp is a second copy of the reference loop's output into its
+       own resistor, so kicks on it stay off the unit gate, and the follower is replaced by the
+       reference loop of finding 31.
+     - ``recovery`` at every corner (0.023 LSB or less, 1 fF from a select onto the pin); the
+       jump-then-step patterns in the function sequence; ``reference_phase_margin``.
+   * - 31
+     - The iref pin sat 0.17 V below a 1.08 V supply at the slow cold corners, so a cascoded
+       source left saturation, and fed through a PMOS mirror the span fell to 240.4 mV at
+       ss_cold_low_res.
+     - serious
+     - A loop holds the pin at a level referred to vss: an NMOS pair compares the pin with vtg
+       (the threshold-difference current in rppd) and its mirror drives the unit gate as a current
+       into rppd. The tail is rppd and the target does not follow the gate, so no second loop
+       closes through them (see the note on second loops). A thick-oxide start-up device lifts
+       the gate while the pin is near vdd (see the note on the stuck state).
+     - ``pin_room`` at every corner and at 1.08 V, 105 C (420 mV or more);
+       ``span_with_source`` (261.1 mV); ``reference_phase_margin`` rows (55.5 deg or more);
+       startup at every corner.
+   * - 32
+     - Under mismatch the span missed at ss_cold_low_res: 40 samples of a two-code bench gave
+       244.8 to 258.9 mV, six of them under 250 mV.
+     - serious
+     - Rf is 2.5 % larger (1.17 kohm at tt), which puts the mean three sigma above 250 mV. A
+       larger reference would have asked the chip for more pin current and was not needed.
+     - ``span_mismatch``: mean less three sigma 253.6 mV over 40 samples.
+   * - 33
+     - In one Monte Carlo sample the linearity deck's operating point failed gmin and source
+       stepping and was found only by ngspice's transient fallback, which can leave the drivers'
+       latches undecided.
+     - minor
+     - The deck turns the fallback off, so a failed operating point voids the run, and keeps the
+       sparse solver, with which every sample converges (KLU failed 3 of 40). The bias
+       generator has no stuck state left.
+     - The linearity bench at every corner and its 40 Monte Carlo samples.
+   * - 34
+     - CI took 2300 s in a fresh clone, over its 30 minutes.
+     - minor
+     - Looser time-step control in the linearity staircase, and the swapped-driver fault aimed
+       at the settling bench.
+     - ``.ci/run`` in a fresh clone: 1461 s.
+   * - 35
+     - Drawn, the binary sp and sn lines carried about 5 fF instead of the 12 fF estimate. The
+       held gate overshot through the driver's hold device and the b0 pair's switch overlap fell
+       to -6.4 mV at ss_cold.
+     - serious
+     - Dummy fingers on vss bring every binary line to the sixteen switch gates of a unary line
+       (see the note on the binary gate lines).
+     - ``signoff/shim_steer.toml`` (DRC, LVS, extraction and the row's own switch overlap), and
+       every row of ``signoff/shim.toml`` with the row extracted.
+   * - 36
+     - The kit's PSP model gave a single 32 um finger a third of the current of four 8 um
+       fingers, and a bias generator drawn with such copies sat vref at the supply rail.
+     - serious
+     - Every device wider than 10 um is split into fingers of at most 8 um (see the note on wide
+       single-finger devices).
+     - The bias and supply rejection rows above.
+   * - 37
+     - The thin-oxide device of the threshold-difference cell drained into a PMOS diode, so the
+       supply reached it (-30 dB on vref), and a cascode did not fit under 1.08 V at -40 C.
+     - serious
+     - The cell is folded into a thick-oxide diode referred to vss (see the note on the
+       threshold-difference cell).
+     - ``psrr`` and ``bias_margin`` rows.

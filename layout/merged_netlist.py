@@ -105,9 +105,8 @@ def check_cells(devices, counts, unit, cascode):
     return middles, cells
 
 
-def merge(raw, schematic, unit=("4u", "2u"), cascode=("2u", "1u")):
-    """The wrapped netlist text, the unit count found for each cell, and the total capacitance in F."""
-    ports, counts, names = read_schematic(schematic)
+def read_extracted(raw):
+    """Device lines and capacitors (name, node, node, farads) of an extracted netlist."""
     devices, capacitors = [], []
     for line in logical_lines(raw):
         if line[0] in "xX":
@@ -121,6 +120,13 @@ def merge(raw, schematic, unit=("4u", "2u"), cascode=("2u", "1u")):
             raise NetlistError(f"unexpected line: {line}")
     if not devices:
         raise NetlistError("no devices in the extracted netlist")
+    return devices, capacitors
+
+
+def merge(raw, schematic, unit=("4u", "2u"), cascode=("2u", "1u")):
+    """The wrapped netlist text, the unit count found for each cell, and the total capacitance in F."""
+    ports, counts, names = read_schematic(schematic)
+    devices, capacitors = read_extracted(raw)
 
     middles, cells = check_cells(devices, counts, unit, cascode)
     found = set(node for _, nodes, _, _ in devices for node in nodes) | set(n for c in capacitors for n in c[1:3])
@@ -272,19 +278,7 @@ def match_devices(extracted, schematic, known):
 def merge_block(raw, schematic, cell):
     """The wrapped netlist of a hierarchical block, each line named by its schematic path."""
     ports, devices = flatten(read_subcircuits(schematic), cell)
-    extracted, capacitors = [], []
-    for line in logical_lines(raw):
-        if line[0] in "xX":
-            extracted.append(split_device(line))
-        elif line[0] in "cC":
-            words = line.split()
-            if len(words) != 4:
-                raise NetlistError(f"not a capacitor line: {line}")
-            capacitors.append((words[0], words[1], words[2], number(words[3])))
-        elif not line.startswith("."):
-            raise NetlistError(f"unexpected line: {line}")
-    if not extracted:
-        raise NetlistError("no devices in the extracted netlist")
+    extracted, capacitors = read_extracted(raw)
     found = set(node for _, nodes, _, _ in extracted for node in nodes) | set(n for c in capacitors for n in c[1:3])
     missing = [port for port in ports if port not in found]
     if missing:

@@ -3,8 +3,9 @@ The DAC with a reference source on vdd
 
 Three benches feed iref from a low-voltage cascoded PMOS mirror on the DAC's own vdd
 (``bench/iref_source.inc``), as a chip's reference reaches the pin: ``psrr``, ``span`` and
-``recovery``. Against the bias generator as it stands, the supply rejection, the pin room and
-the recovery rows fail, and the span under mismatch is close to its limit. The figures come from
+``recovery``. Against the bias generator with the follower and the low-supply clamp, the supply
+rejection, the pin room and the recovery rows failed, and the span under mismatch was close to
+its limit. The figures of each failure come from
 ``signoff sim signoff/shim.toml BENCH --corner CORNER --samples 0 -j 1`` on 2026-12-20 at commit
 63a7d31, on the schematic of every block except the current-cell array, which is its extraction.
 
@@ -20,8 +21,11 @@ at tt and -5.1 dB at ff_hot_low_supply_high_res, equal to vout/vdd, while the un
 -55.5 and -43.7 dB and the pin at -36.2 and -31.4 dB. The levels come from PMOS copies on vdd
 into rppd, and where the low-supply clamp conducts (1.08 V and 105 C) it pulls vref with vdd.
 
-Fix: levels that reject the supply, and the room at 1.08 V and 105 C found without a clamp
-that follows vdd. The bias generator is being redesigned to do so.
+Fix: every level is referred to vss or fed from a cascoded PMOS copy, and vout at code 255 is
+held at a level referred to vss with vref that level less a replica of the span, so no clamp is
+needed. The rejection is now -52.4 to -57.8 dB at the five corners and -50.0 to -54.6 dB at
+1.08 V and 105 C (``signoff run signoff/shim.toml`` from ``.ci/run`` at commit e7233b6,
+2026-12-21, array and steering row extracted).
 
 Pin room
 --------
@@ -33,7 +37,9 @@ output resistance falls to 1.1 and 3.0 Mohm, and it still delivers 9.97 uA.
 Cause: the follower lifts the pin one gate-source voltage above the unit gate, and that voltage
 is largest on cold slow devices.
 
-Fix: hold the pin at a level referred to vss by a loop that drives the unit gate.
+Fix: a loop holds the pin at a level referred to vss and drives the unit gate. The pin keeps
+420 mV or more below vdd at every corner and 527 mV or more at 1.08 V and 105 C, and the source
+stays above 116 Mohm (same run).
 
 Recovery after a full-scale update
 ----------------------------------
@@ -44,7 +50,9 @@ slow corners meet it (0.036 and 0.025 LSB). With the 1 fF coupling from a select
 removed, ff_hot reads 0.81 LSB, so the coupling adds little and the reference loop's ringing is
 the cause: the update kicks the pin by 2 to 3 mV from inside the DAC.
 
-Fix: decouple the amplifier's bias from the unit gate and damp the reference loop.
+Fix: the amplifier's bias line is a copy of its own, so kicks on it stay off the unit gate, and
+the reference loop has 55.5 deg of phase margin or more. The recovery is now 0.012 to 0.023 LSB
+at every corner (same run).
 
 Span under mismatch
 -------------------
@@ -55,4 +63,6 @@ same deck run by hand with seeds 1 to 8 and 13 gave 253.6 to 261.4 mV, a mean of
 standard deviation of 2.2 mV, so the mean less three sigma is about 250 mV. The 40-sample row was
 not run.
 
-Fix: a larger reference and Rf with room for three sigma.
+Fix: Rf with room for three sigma (1.17 kohm at tt, 2.5 % larger). A larger reference was not
+needed. Over 40 samples the span lies between 255.7 and 269.9 mV, mean 263.2 mV and standard
+deviation 3.2 mV, so the mean less three sigma is 253.6 mV (same run).

@@ -11,22 +11,28 @@ thermometer code, and the four lower bits select binary cells of 8, 4, 2 and 1 u
 upper-bit carry one 16-unit cell turns on while 15 units turn off, so a few percent of mismatch
 moves that step by a fraction of an LSB instead of reversing it. The selected current is sunk
 from the virtual ground vg of a two-stage Miller amplifier, and its rppd feedback resistor Rf
-(1.14 kohm at tt) turns it into vout above vref. Every unselected cell dumps into vout, so the
+(1.17 kohm at tt) turns it into vout above vref. Every unselected cell dumps into vout, so the
 output stage carries the same current at every code.
+
+The bias generator refers every level to vss, so vout rejects the supply by 50 dB or more. vout
+at code 255 is held at a level of about 0.88 V that neither the process nor the rppd sheet
+resistance moves: twice the difference between the gate-source voltages of a thick-oxide and a
+thin-oxide NMOS, scaled by a ratio of rppd. vref is that level less a replica of the span (15
+unit currents in 17 times Rf), so a high sheet resistance lowers vref instead of lifting vout
+into the output device. The iref pin is held by a loop at a level referred to vss, which leaves
+a cascoded reference source 0.42 V or more below vdd.
 
 ```
  clk 1 MHz, code[7:0], rst_n  (from the chip, through their source impedance)
         |
  shim_logic (SystemVerilog): decode, register on the rising clock edge
         |  t1..t15 thermometer, b0..b3 binary
- shim_driver x19: cross-coupled gates on vdrv, the rising gate leads
-        |  sp, sn
- shim_switch x19: 0.5/1 um NMOS pair, cell current to vg or to vout
-        |
+ shim_steer: 19 drivers (cross-coupled gates on vdrv) and 19 switch pairs (0.5/1 um NMOS),
+        |  each cell's current to vg or to vout; drawn as one row
  shim_array: 255 units under cascodes, 15 x 16 + 8 + 4 + 2 + 1, drawn in common centroid
         ^ vbn, vbc
- shim_bias <- iref 10 uA: reference, ptat levels for vref, vbc and vdrv, low-supply clamp
-        |
+ shim_bias <- iref 10 uA: reference loop, threshold-difference top of the span, vref, vbc,
+        |   vdrv and the amplifier's bias, every level referred to vss
  shim_amp: vg held at vref, vout = vref + I(vg) x Rf, into 10 pF
 ```
 
@@ -35,32 +41,27 @@ conditions, the reference it needs, results at every corner, the model and the l
 
 ## Results
 
-Figures from `signoff run signoff/shim.toml` on 2026-12-20 at commit 6a3b649, on the schematic
-of every block except the current-cell array, which is simulated as its extraction (see the
-array layout below). The estimated wire loads of vg, vout, vdrv and the switch gate lines stay
-in `shim_core`. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, rppd high), ss_cold_low_res
-(1.08 V, -40 C, rppd low), ff_hot (1.32 V, 105 C, rppd low) and the design's own
-ff_hot_low_supply_high_res (ff, 1.08 V, 105 C, rppd high), where the array stack binds. The
-Monte Carlo row uses 40 fixed-seed samples of the kit's mismatch models. The run ended SIGNOFF
-OPEN, with only the two cell margin rows open (see below), and caught all three planted faults.
-The linearity, function and model decks have since loosened their time-step control (trtol 20,
-chgtol 1e-13), which moved the settled levels by 0.4 uV at most in a check at tt. The linearity
-deck has since gone further (chgtol 1e-12 and the KLU solver), which moved no settled level by
-more than 0.001 LSB at any corner or at 1.08 V and 105 C (see the guide Time step of the
-linearity bench).
+Figures from `signoff run signoff/shim.toml`, run by `.ci/run` in a fresh clone of commit
+e7233b6 on 2026-12-21, on the schematic of the bias generator and the amplifier, with the
+current-cell array and the steering row simulated as their extractions (see the layouts below).
+Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, rppd high), ss_cold_low_res (1.08 V, -40 C,
+rppd low), ff_hot (1.32 V, 105 C, rppd low) and the design's own ff_hot_low_supply_high_res (ff,
+1.08 V, 105 C, rppd high). The Monte Carlo rows use 40 fixed-seed samples of the kit's mismatch
+models. The run ended SIGNOFF OPEN, with only the two cell margin rows open (see below), and
+caught all three planted faults.
 
 | Row of the specification | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
 |---|---|---|---|---|---|---|---|
 | Monotonic, share of 40 Monte Carlo runs | at least 0.95 | | 1.00 | | | | met |
-| DNL magnitude, nominal (LSB) | at most 0.5 | 0.0035 | 0.0011 | 0.0001 | 0.0114 | 0.0085 | met |
-| INL magnitude, nominal (LSB) | at most 1 | 0.0037 | 0.0011 | 0.0005 | 0.0117 | 0.0074 | met |
-| Span (mV) | at least 250 | | 307.8 | 253.1 | | | met |
-| 127 to 128 settling to 0.5 LSB (ns) | at most 500 | 49.1 | 49.5 | 47.2 | 73.0 | 52.1 | met |
-| Loop phase margin into 10 pF (deg) | at least 55 | 78.4 | 81.3 | 80.2 | 75.2 | 78.3 | met |
-| Power-up to 0.5 LSB (us) | at most 20 | 5.23 | 5.52 | 5.62 | 5.53 | 5.64 | met |
-| Supply current (mA) | at most 0.9 | 0.524 | | | | | met |
+| DNL magnitude, nominal (LSB) | at most 0.5 | 0.0038 | 0.0060 | 0.0026 | 0.0035 | 0.0046 | met |
+| INL magnitude, nominal (LSB) | at most 1 | 0.0037 | 0.0064 | 0.0022 | 0.0049 | 0.0042 | met |
+| Span (mV) | at least 250 | | 315.2 | 259.5 | | | met |
+| 127 to 128 settling to 0.5 LSB (ns) | at most 500 | 49.1 | 48.9 | 42.9 | 52.6 | 57.8 | met |
+| Loop phase margin into 10 pF (deg) | at least 55 | 77.7 | 80.6 | 79.4 | 74.5 | 78.2 | met |
+| Power-up to 0.5 LSB (us) | at most 20 | 5.18 | 5.44 | 5.28 | 5.18 | 5.21 | met |
+| Supply current (mA) | at most 0.9 | 0.622 | | | | | met |
 | Wrong steps through the logic | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Model minus transistors, ramp 112 to 143 (LSB) | at most 0.25 | 0.0057 | 0.0030 | 0.0025 | 0.0272 | 0.0064 | met |
+| Model minus transistors, ramp 112 to 143 (LSB) | at most 0.25 | 0.0085 | 0.0049 | 0.0044 | 0.0184 | 0.0220 | met |
 | Wrong steps of the model on the search | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Failed checks of the logic's search bench | 0 | 0 | | | | | met |
 | Unknown outputs after reset | 0 | 0 | | | | | met |
@@ -68,86 +69,101 @@ linearity bench).
 | Flow hold slack (ns) | at least 0 | 0.152 | | | | | met |
 | Flow routing and DRC violations | 0 | 0 | | | | | met |
 
-The model figures come from the model against the schematic with the array extracted, and the
-logic and flow figures from Icarus and OpenROAD. The stretch rows (DNL 0.25 LSB, INL 0.5 LSB)
-are met on nominal devices by the same figures. Over the 40 Monte Carlo samples at ss_cold the
-most negative DNL is -0.27 LSB on average (standard deviation 0.12, worst -0.68) and the largest
-INL magnitude 0.53 LSB on average (0.18, worst 1.08), from the stretch rows `dnl_mismatch` and
-`inl_mismatch` of the same run, whose bounds of -0.5 and 1 LSB are missed by one sample each.
-No row of the specification applies these bounds under mismatch.
+The model figures come from the model against the transistors with the array and the steering
+row extracted, and the logic and flow figures from Icarus and OpenROAD. The stretch rows (DNL
+0.25 LSB, INL 0.5 LSB) are met on nominal devices by the same figures. Over the 40 Monte Carlo
+samples at ss_cold the most negative DNL is -0.26 LSB on average (standard deviation 0.12, worst
+-0.50) and the largest INL magnitude 0.54 LSB on average (0.16, worst 0.94), from the stretch rows
+`dnl_mismatch` and `inl_mismatch` of the same run. `dnl_mismatch` misses its bound of -0.5 LSB
+by 0.003 LSB in one sample. No row of the specification applies these bounds under mismatch.
+
+### In a chip's surroundings
+
+These rows of the design's own feed iref from a low-voltage cascoded PMOS mirror on the DAC's
+own vdd (`bench/iref_source.inc`, 116 Mohm or more), as a chip's reference reaches the pin. Same
+run:
+
+| Row of the design | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
+|---|---|---|---|---|---|---|---|
+| `psrr`: vout/vdd at 1 kHz, worse of codes 0 and 255 (dB) | at most -40 | -52.8 | -57.8 | -54.4 | -52.4 | -53.0 | met |
+| `pin_room`: vdd less the iref pin (mV) | at least 350 | 632 | 420 | 422 | 883 | 635 | met |
+| `recovery`: vout 1 us after 0 to 254 and 255 to 1 (LSB) | at most 0.1 | 0.015 | 0.023 | 0.012 | 0.014 | 0.017 | met |
+| `span_with_source` (mV) | at least 250 | | | 261.1 | | | met |
+| `span_mismatch`: mean less three sigma, 40 samples (mV) | at least 250 | | | 253.6 | | | met |
+
+At 1.08 V and 105 C the supply rejection is -54.6, -50.0 and -51.0 dB and the pin room 527, 529
+and 638 mV on slow devices with rppd high and low and on fast devices with rppd low. The 40
+samples of the span at ss_cold_low_res lie between 255.7 and 269.9 mV (mean 263.2 mV, standard
+deviation 3.2 mV). The recovery bench couples 1 fF from select t8 onto the iref pin, and the
+function sequence now holds the jumps 0, 254, 255 and 255, 1, 0 and 0, 127, 128, with no wrong
+step at any corner.
+
+### Operating windows and loops
 
 The design's own rows judge every MOS on its own (Vds - Vdsat, at codes 0 and 255), the switch
-drive, the carry and the bias loops, at every corner and at 1.08 V and 105 C, which the
+drive, the carry and the reference loop, at every corner and at 1.08 V and 105 C, which the
 specification allows but none of its corners combines. Figures in mV unless given, same run:
 
 | Row of the design | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high | Status |
 |---|---|---|---|---|---|---|---|
-| `cell_margin`: unit, cascode and conducting switch | at least 50 | 73.1 | 76.0 | 59.7 | 59.0 | 18.2 | out of reach, pending |
-| `bias_margin`: every bias and amplifier MOS | at least 50 | 69.3 | 69.7 | 67.1 | 62.5 | 52.4 | met |
-| `output_window`: output PMOS at code 255 | at least 50 | 188 | 131 | 229 | 239 | 59.5 | met |
-| `switch_overlap`: larger gate overdrive of a switching pair | at least 0 | 30.3 | 19.2 | 18.9 | 50.2 | 56.7 | met |
-| `carry_excursion`: wrong-way move on 127 to 128 (LSB) | at most 0.5 | 0.006 | 0.031 | 0.056 | 0.007 | 0.004 | met |
-| `settling_with_skew`: binary selects 0.3 ns early or late (ns) | at most 500 | 51.8 | 52.5 | 50.0 | 74.4 | 56.2 | met |
-| `switch_overlap_with_skew` | at least 0 | 38.3 | 26.6 | 24.1 | 47.0 | 56.4 | met |
-| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.076 | 0.149 | 0.154 | 0.024 | 0.045 | met |
-| `follower_phase_margin` (deg) | at least 45 | 51.9 | 56.8 | 55.5 | 47.5 | 52.3 | met |
-| `clamp_idle`: clamp loop gain peak | at most 0.5 | 0.009 | 0.012 | 0.001 | 0.024 | | met |
+| `cell_margin`: unit, cascode and conducting switch | at least 50 | 57.0 | 64.4 | 50.9 | 16.7 | -29.7 | out of reach, pending |
+| `bias_margin`: every bias and amplifier MOS | at least 50 | 63.7 | 52.1 | 53.5 | 57.4 | 56.5 | met |
+| `output_window`: output PMOS at code 255 | at least 50 | 207 | 89.1 | 108 | 350 | 83.6 | met |
+| `switch_overlap`: larger gate overdrive of a switching pair | at least 0 | 32.2 | 26.3 | 26.7 | 48.3 | 53.3 | met |
+| `carry_excursion`: wrong-way move on 127 to 128 (LSB) | at most 0.5 | 0.017 | 0.123 | 0.168 | 0.021 | 0.009 | met |
+| `settling_with_skew`: binary selects 0.3 ns early or late (ns) | at most 500 | 51.1 | 50.5 | 44.8 | 54.8 | 60.5 | met |
+| `switch_overlap_with_skew` | at least 0 | 29.7 | 24.5 | 26.9 | 45.8 | 50.9 | met |
+| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.019 | 0.199 | 0.251 | 0.021 | 0.014 | met |
+| `reference_phase_margin` (deg) | at least 45 | 63.8 | 69.6 | 81.7 | 55.5 | 57.4 | met |
 
-| At 1.08 V and 105 C | Limit | ss, rppd high | ss, rppd low | ff, rppd low | ff, rppd high | Status |
-|---|---|---|---|---|---|---|
-| DNL magnitude (LSB) | at most 0.5 | 0.0075 | 0.0050 | 0.0043 | | met |
-| INL magnitude (LSB) | at most 1 | 0.0067 | 0.0047 | 0.0037 | | met |
-| Cell margin (mV) | at least 50 | 27.1 | 28.6 | 25.3 | | out of reach, pending |
-| Bias and amplifier margin (mV) | at least 50 | 54.0 | 56.0 | 51.8 | | met |
-| Output window (mV) | at least 50 | 54.0 | 97.0 | 101.8 | | met |
-| Follower phase margin (deg) | at least 45 | 53.8 | 53.4 | 51.9 | | met |
-| Clamp phase margin (deg) | at least 45 | 64.4 | 65.0 | 59.1 | 62.6 | met |
+| At 1.08 V and 105 C | Limit | ss, rppd high | ss, rppd low | ff, rppd low | Status |
+|---|---|---|---|---|---|
+| DNL magnitude (LSB) | at most 0.5 | 0.0067 | 0.0040 | 0.0037 | met |
+| INL magnitude (LSB) | at most 1 | 0.0063 | 0.0046 | 0.0045 | met |
+| Cell margin (mV) | at least 50 | -10.4 | 23.6 | 16.9 | out of reach, pending |
+| Bias and amplifier margin (mV) | at least 50 | 51.9 | 55.9 | 55.9 | met |
+| Output window (mV) | at least 50 | 63.7 | 91.4 | 110.8 | met |
+| Reference loop phase margin (deg) | at least 45 | 62.0 | 63.1 | 55.5 | met |
 
-The cell margin rows stand in `signoff/pending` as out of reach, with four recorded attempts
-(`out_of_reach` in `signoff/shim.toml`). At 1.08 V and 105 C the unit, cascode and on switch
-need about 150 to 160 mV of Vdsat each and the output PMOS about 140 mV, so with 50 mV on each
-the stack and the output need 34 to 39 mV more than the supply once rppd is high, and more since
-the switches became narrower. The bias levels can only share that deficit among the three cell
-devices. The narrower switches were kept, because they meet the switch overlap and the carry
-excursion at every corner, and those bear on the direction of every step. No linearity figure
-suffers at these points (DNL 0.0085 LSB or less).
+The cell margin rows stand in `signoff/pending` as out of reach, with five recorded attempts
+(`out_of_reach` in `signoff/shim.toml`). vout at code 255 now sits at a level referred to vss,
+set so that the output window keeps 50 mV at 1.08 V on slow devices at 105 C. At 105 C vref is
+therefore the same at 1.32 V as at 1.08 V, and the three cell devices share what the window
+leaves: at 1.08 V with rppd high they need about 40 mV more than the supply with 50 mV each, and
+the top of the span is about 25 mV lower on fast devices than on slow ones. The landed design
+before this one reached 59.0 mV at ff_hot and 18.2 mV at ff_hot_low_supply_high_res with a
+low-supply clamp that pulled vref with vdd, which gave -5 dB of supply rejection there. No
+linearity figure suffers at these points (DNL 0.0067 LSB or less).
 
 | Bias level (mV), same run | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
 |---|---|---|---|---|---|
-| vref | 615 | 551 | 509 | 679 | 563 |
-| vdrv | 790 | 830 | 797 | 738 | 667 |
-| vdd - vdrv | 410 | 250 | 283 | 582 | 413 |
-| LSB | 1.115 | 1.207 | 0.992 | 1.027 | 1.247 |
+| vref | 590 | 586 | 623 | 564 | 533 |
+| vdrv | 756 | 824 | 806 | 669 | 688 |
+| vdd - vdrv | 444 | 256 | 274 | 651 | 392 |
+| LSB | 1.138 | 1.236 | 1.017 | 1.045 | 1.271 |
 
-The amplifier's loop gain at low frequency is 80.4, 79.4, 82.2, 77.7 and 72.0 dB and its
-unity-gain frequency 4.9, 4.8, 5.1, 4.8 and 3.9 MHz at tt, ss_cold, ss_cold_low_res, ff_hot and
+The amplifier's loop gain at low frequency is 80.8, 77.5, 78.4, 77.7 and 73.4 dB and its
+unity-gain frequency 5.0, 5.0, 5.5, 4.8 and 3.7 MHz at tt, ss_cold, ss_cold_low_res, ff_hot and
 ff_hot_low_supply_high_res (loop bench, worst of codes 0, 128 and 255). The idle supply current
-after power-up from 0 V is 0.49 to 0.58 mA (startup bench, codes 0, 170 and 255).
+after power-up from 0 V is 0.62 to 0.65 mA (startup bench, codes 0, 170 and 255).
 
-The bias generator's two loops have their own bench (`bias_loops`). Each loop gain is the
-return ratio between two of its nodes, -z12 z21 / (z11 z22), from AC test currents into the
-flattened inner nodes, so the cell needs no break. It agreed within 0.3 deg with a voltage and
-current injection at a break drawn into a copy of the cell (follower at tt, clamp at ff,
-1.08 V and 105 C). The clamp draws current only at 1.08 V and 105 C, where the bench judges it.
-The vref capacitor (5.4 pF) sets the clamp's margin: with 0.6 pF it was 35.7 to 41.3 deg there
-(`bias_loops` bench before the change, see the note on the low-supply clamp's phase margin).
+The reference loop has its own bench (`bias_loops`). Its loop gain is the return ratio between
+the iref pin and the unit gate, -z12 z21 / (z11 z22), from AC test currents into the flattened
+inner nodes, so the cell needs no break. The pin's 8.4 pF makes the pin the dominant pole.
 
 ![DNL and INL of 40 Monte Carlo samples](doc/linearity_monte_carlo.png)
 
-DNL and INL of the 40 Monte Carlo samples at ss_cold, array extracted, from the same run. The
-red line is the specification's -0.9 LSB.
+DNL and INL of the 40 Monte Carlo samples at ss_cold, array and steering row extracted, from
+the same run. The red line is the specification's -0.9 LSB.
 
 ![The 127 to 128 update at each corner](doc/settling.png)
 
-The 127 to 128 update through the logic at tt, ss_cold and ff_hot, array extracted, from the
-same run, in LSB from the output at the end of the clock period. The grey band is the 0.5 LSB
-of the settling row. After the large 255 to 127 step one microsecond earlier, vout swings
-slowly by a few mV. At tt the swing was traced to the reference follower loop: the step knocks
-the unit gate by 1 to 3 mV through the amplifier's bias line vbamp, and the loop pulls it back
-with one overshoot over about a microsecond. The gate reaches vout through vref and through vbn
-to the array. With the 5.4 pF vref capacitor its second lobe was about 1.3 mV at tt (down from
-2.1 mV); ff_hot was not traced again. No row judges the swing, and the search reads settled
-outputs once a microsecond.
+The 127 to 128 update through the logic at tt, ss_cold and ff_hot, array and steering row
+extracted, from the same run, in LSB from the output at the end of the clock period. The grey
+band is the 0.5 LSB of the settling row. The slow swing of a few mV that followed the large
+255 to 127 update in the design before this one came from the reference follower, kicked through
+the amplifier's bias line. The amplifier now has a bias line of its own, and the recovery row
+above judges what is left 1 us after a full-scale update.
 
 `make plots` redraws these and the datasheet's plots from the last `signoff run` with
 `doc/plots.py` (it needs matplotlib).
@@ -179,7 +195,7 @@ points. It also runs the model on the function bench's search sequence and print
 
 | Model bench, same run | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
 |---|---|---|---|---|---|
-| `error_lsb`, model minus transistors (LSB) | 0.0057 | 0.0030 | 0.0025 | 0.0272 | 0.0064 |
+| `error_lsb`, model minus transistors (LSB) | 0.0085 | 0.0049 | 0.0044 | 0.0184 | 0.0220 |
 | `wrong_steps` of the model on the search | 0 | 0 | 0 | 0 | 0 |
 
 ![Model minus transistors on the ramp](doc/model_ramp.png)
@@ -200,7 +216,8 @@ the binary cells in the last row), with the parameters of a model run at tt. Dia
 | diagonal | 0.0013 | 0.5990 |
 
 INL magnitude in LSB (end-point), from the model with parameters of `make gradient` at tt on
-2026-12-20 (schematic with the array extracted).
+2026-12-20 (schematic with the array extracted), with the bias generator before the one referred
+to vss; it was not run again.
 
 A linear gradient cancels inside every unary cell of the drawn array, because each has one unit
 in every row and every column, and what remains comes from the binary cells on the diagonal.
@@ -294,24 +311,11 @@ sixteen switch gates of a unary line. Without them the drawn binary lines were l
 the held gate to overshoot, and the b0 pair's switch overlap fell to -6.4 mV at ss_cold (see the
 note on the binary gate lines).
 
-`signoff/shim.toml` simulates the row as its extraction. With it the switch rows of the settling
-bench are met at every corner. Figures from `signoff sim signoff/shim.toml settling --corner
-CORNER --samples 0 -j 1` on 2026-12-20 at commit b9b5011, array and row extracted, bias and
-amplifier as schematics, with the worse of the two skews:
-
-| Row | Limit | tt | ss_cold | ss_cold_low_res | ff_hot | ff, 1.08 V, 105 C, rppd high |
-|---|---|---|---|---|---|---|
-| `switch_overlap` (mV) | at least 0 | 29.4 | 25.6 | 30.8 | 36.9 | 49.4 |
-| `switch_overlap_with_skew` (mV) | at least 0 | 27.2 | 26.3 | 29.8 | 35.5 | 48.2 |
-| `carry_excursion` (LSB) | at most 0.5 | 0.016 | 0.108 | 0.185 | 0.028 | 0.010 |
-| `carry_excursion_with_skew` (LSB) | at most 0.5 | 0.108 | 0.178 | 0.265 | 0.128 | 0.015 |
-| 127 to 128 settling (ns) | at most 500 | 70.4 | 67.1 | 62.3 | 99.6 | 69.9 |
-| `settling_with_skew` (ns) | at most 500 | 71.8 | 68.7 | 64.1 | 100.2 | 72.3 |
-
-Against the schematic row in the results above, the loaded binary lines draw more charge from
-vdrv at the carry, so the carry excursion and the settling time grow. The linearity bench at
-ss_cold gave a DNL of 0.0020 LSB and a cell margin of 76.0 mV, and the function bench at tt no
-wrong step, in runs of the same commit. The other benches were not run at this commit.
+`signoff/shim.toml` simulates the row as its extraction, so every figure of the results above
+comes with the array and the steering row extracted. The loaded binary lines draw more charge
+from vdrv at the carry than the schematic row with its 12 fF estimates did, so the carry
+excursion (0.168 LSB at ss_cold_low_res, 0.251 LSB with skew) and the settling time grew, within
+their limits. `signoff run signoff/shim_steer.toml` in the same `.ci/run` passed again.
 
 ## Using it
 
@@ -340,68 +344,40 @@ under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with pytest.
 
 ### Bench times
 
-Time of each run in `signoff run signoff/shim.toml` on 2026-12-20 at commit 6a3b649 on this
-machine (8 cores, all busy, and at times shared with other simulations), one ngspice thread a
-run, with the array extracted, from the run folders' log times.
+Time of each run in `signoff run signoff/shim.toml` from `.ci/run` in a fresh clone of commit
+e7233b6 on 2026-12-21, on this machine (8 cores, nothing else running), one ngspice thread a
+run, with the array and the steering row extracted, from the run folders' file times.
 
 | Bench | Analysis | Runs | Time a run |
 |---|---|---|---|
-| linearity | operating point and a 256 us transient staircase | 48 | 285 s on average, 448 s at most |
-| settling | 4.5 us transient through the logic | 15 | 33 s |
-| function | 21.5 us transient through the logic | 5 | 154 s |
+| linearity | operating point and a 256 us transient staircase | 48 | 131 s on average, 230 s at most |
+| settling | 4.5 us transient through the logic | 15 | 30 s |
+| function | 28.5 us transient through the logic | 5 | 140 s |
 | loop | two AC sweeps at each of three codes | 5 | 19 s |
-| supply | 4 us transient | 1 | 10 s |
-| startup | three operating points and three 20 us power-ups | 5 | 45 s |
-| bias_loops | an operating point and four AC sweeps | 9 | 14 s |
-| model | four block runs, a 32 us transistor ramp and two Icarus runs | 5 | 64 s |
-| logic | block runs at tt and two Icarus testbenches | 1 | 12 s |
-| flow | the stock OpenROAD flow from Verilog to GDS, two cores | 1 | 150 s |
+| supply | 4 us transient | 1 | 9 s |
+| startup | three operating points and three 20 us power-ups | 5 | 46 s |
+| bias_loops | an operating point and two AC sweeps | 8 | 6 s |
+| psrr | an operating point and a 1 kHz AC at each end code | 8 | 9 s |
+| span | operating points at codes 0 and 255 | 41 | 7 s |
+| recovery | 14 us transient with the selects from a code level | 5 | 12 s |
+| model | four block runs, a 32 us transistor ramp and two Icarus runs | 5 | 39 s |
+| logic | block runs at tt and two Icarus testbenches | 1 | 16 s |
+| flow | the stock OpenROAD flow from Verilog to GDS, two cores | 1 | 75 s |
 
-The run took 39.6 min of wall time and 261 min of CPU time, 228 min of it in the 48 linearity
-runs (40 of them the Monte Carlo samples). The planted faults took 292 s more. Since then the
-linearity, function and model ramp decks loosen ngspice's time-step control (trtol 20, chgtol
-1e-13). In a hand run of the tt linearity deck next to the unchanged one, that took 128 s
-against 203 s and moved no settled level by more than 0.4 uV. A 0.5 us hold a code instead of
-1 us saved nothing in the same comparison and moved the levels by 17 uV. KLU instead of
-ngspice's sparse solver gave the same levels and saved about 5 % in one comparison at ss_cold.
-In the later comparison of the time-step guide the sparse solver's factorization took 16 to 37 s
-of a run at ss_cold, ss_cold_low_res, ff_hot and ff_hot at 1.08 V, and KLU's under 3 s.
-`signoff run signoff/shim_array.toml` takes about 35 s and `signoff/shim_array_rc.toml` about
-2 min.
+That `.ci/run`, with `../shared` beside the clone and an empty HOME, took 1461 s (24.4 min):
+`make check` 1460 s, of which `signoff run signoff/shim.toml` spent 1148 s on its rows and 120 s
+on the three planted faults, and the array's two configurations and the steering row's about
+3 min. The earlier fresh clone of commit a50e214 took 2300 s. What changed:
 
-`.ci/run` in a fresh clone of commit 6765a6f, with `../shared` beside it and an empty HOME,
-took 27.7 min on this machine with nothing else running (`make check` 1664 s: `signoff run
-signoff/shim.toml` 1178 s for its rows and 327 s for the three planted faults, then the two
-array configurations). A later fresh clone of the main branch, before the changes below, took
-2300 s: 1462 s for the rows (about 11,000 CPU seconds, 8612 of them in the 48 linearity runs)
-and 613 s for the faults.
-
-Three changes since then bear on that time. The linearity deck's new time-step settings took
-422 s against 643 s over its eight nominal runs in a side-by-side comparison (see the guide Time
-step of the linearity bench). The function bench's search now has 28 updates (28.5 us) instead
-of 21, with the jumps 0 to 254, 255 to 1 and 0 to 127 each followed by a single code step,
-which adds a third to its time points. At tt the new sequence gives no wrong step on
-transistors, the single steps after the three jumps reading 0.97, 0.92 and 0.98 LSB, nor on
-the model (`signoff sim signoff/shim.toml function --corner tt` and `model --corner tt` on
-2026-12-20, array extracted). The swapped-driver fault now targets `carry_excursion`
-of the 4.5 us settling bench instead of the function bench, and the patched copy misses it by
-35.7 to 36.0 LSB against 0.5 at all five corners (0.004 to 0.056 LSB without the patch), from
-`signoff sim signoff/shim.toml settling --corner CORNER --at skew=0` on a patched copy and on
-the clone on 2026-12-20. Scaling that 2300 s run by bench:
-
-| Bench | Runs | Time a run before | Expected time a run | Expected CPU time |
-|---|---|---|---|---|
-| linearity | 48 | 179 s | 118 s (x 0.66) | 5680 s |
-| function | 5 | 154 s | 205 s (x 1.33) | 1020 s |
-| other benches | 42 | | unchanged | 1580 s |
-| fault: swapped driver | 5 | 154 s (function) | 33 s (settling) | 165 s |
-| fault: binary switches | 5 | 64 s (model) | unchanged | 320 s |
-| fault: thermometer decode | 1 | 12 s (logic) | unchanged | 12 s |
-
-The rows' CPU time falls from about 11,000 s to 8,300 s, and at that run's 7.5 busy cores
-that is about 1110 s of wall time. If the faults' wall time follows their CPU time (1102 s before,
-497 s now), they take about 280 s. With the 225 s that the rest of `.ci/run` took, CI should
-take about 1610 s (27 min). This is an estimate from the runs above, not a measured `.ci/run`.
+- The linearity deck takes its settled levels with looser time-step control (chgtol 1e-12), which
+  moved no level by more than 0.0006 LSB (see the guide Time step of the linearity bench). KLU
+  saved another third, but failed the operating point of 3 of the 40 Monte Carlo samples, so the
+  deck keeps ngspice's sparse solver.
+- The swapped-driver fault targets `carry_excursion` of the 4.5 us settling bench instead of the
+  function bench. The patched copy misses it by 35.7 to 36.0 LSB against 0.5 at all five corners
+  (`signoff sim signoff/shim.toml settling` on a patched copy on 2026-12-20).
+- The function sequence grew from 21 to 28 updates for the jump-then-step patterns, and the new
+  rows add 54 short runs (psrr, span with its 40 samples, recovery), about 10 CPU-min in all.
 
 ## Layout of the project
 
