@@ -2,14 +2,14 @@
 .subckt shim_bias vdd vss iref vbn vbc vbamp vref vdrv
 
 * reference
-* 10 units under 12 cascodes, so the reference drain sits a little above the unit drains
+* 10 units under 16 cascodes, so the reference drain sits a little above the unit drains
 xrefc iref vbc sref vss sg13_lv_nmos w=2u l=1u m=16
 xref sref gate vss vss sg13_lv_nmos w=4u l=2u m=10
 * pin capacitor: 8.4 pF makes the pin the dominant pole of the reference loop
 xciref iref vss cap_cmim w=75u l=75u
 
 * reference loop
-* The pair holds the pin a little above vbc, a level referred to vss, and its mirror drives
+* The pair holds the pin a little above vtg, a level referred to vss, and its mirror drives
 * the unit gate as a current into rppd. The gate has no diode, whose margin would vanish on
 * fast devices at 105 C.
 * pair: the pin against vtg, a level from the threshold-difference current that the unit
@@ -57,6 +57,7 @@ xcfp vcf vcf vdd vdd sg13_lv_pmos w=1u l=1.4u
 * 5 uA flows and rises with temperature as the stack's Vdsat does
 xb pxd vbn px vss sg13_lv_nmos w=4u l=2u m=40
 xrp px vss vss rppd w=1u l=60u
+* cascode on the thick-oxide diode, which leaves the ptat units more drain room than vbc
 xbc pptat hdv pxd vss sg13_lv_nmos w=2u l=1u m=52
 xpb pptat pptat vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 
@@ -85,8 +86,9 @@ xfd fz fz vss vss sg13_hv_nmos w=10u l=1u ng=2
 xpu yu pptat vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=3
 xpuc slev vcp yu vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=3
 xru slev vss vss rppd w=1u l=34u
-* switch source level: 12 fixed-current copies less 8 fold-diode copies, and the switch
-* replica's 19 uA, in 5.93 kohm
+* switch source level: 8 fixed-current copies less 2 fold-diode copies (twice the
+* threshold-difference current and two thirds of the fixed current) and 7 ptat copies, in
+* 5.93 kohm. 19 units sink the switch replica's 19 uA again, so it does not flow in the resistor.
 xpl yl pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8
 xplc clev vcp yl vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=8
 xplp ylp pptat vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=7
@@ -98,7 +100,8 @@ xrl clev vss vss rppd w=1u l=22.5u
 xcl clev vss cap_cmim w=26u l=26u
 
 * cascode and switch replicas
-* cascode replica: 5 cascode units on the unit drain level, 1.3 times the unit density
+* cascode replica: 4 cascode units on the unit drain level, 1.6 times the unit density, for
+* 50 mV of margin on the diode itself on fast devices at 105 C
 xpc yc pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 xpcc vbc vcp yc vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xcr vbc vbc slev vss sg13_lv_nmos w=2u l=1u m=4
@@ -116,9 +119,10 @@ xrt vtg vss vss rppd w=0.5u l=81u
 xct vtg vss cap_cmim w=20u l=20u
 
 * reference level
-* vref is the top of the span less a replica of the span. The top is the threshold-difference
-* current in 17 times Rf; the replica is 15 unit currents in the same resistor, so the sheet
-* resistance moves vref and not vout at code 255.
+* vref is the top of the span less a replica of the span. The top is 3.5 times the
+* threshold-difference current and one ptat copy, which flattens its temperature slope, in 17
+* times Rf; the replica is 15 unit currents in the same resistor, so the sheet resistance moves
+* vref and not vout at code 255.
 xpv yv pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=21
 xpvp yvp pptat vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 xpvpc vref vcp yvp vdd sg13_lv_pmos w=16u l=0.5u ng=2
