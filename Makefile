@@ -119,8 +119,8 @@ crossed: logic layout $(STIMULUS) bench/margins.ctl
 	    for bench in startup settling loop supply psrr bias_loops; do echo crossed $$bench $$corner; done; \
 	    echo crossed_array array $$corner; \
 	  done; } | \
-	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim bench/$$0.toml $$1 --corner $$2 --samples 0 -j 1 --out build/crossed/$$2_$$1 \
-	  > build/crossed/$$2_$$1.log 2>&1; echo "$$2 $$1 $$?"' | tee build/crossed/exits.txt
+	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim bench/$$0.toml $$1 --corner $$2 --samples 0 -j 1 --out build/crossed/$$2.$$1 \
+	  > build/crossed/$$2.$$1.log 2>&1; echo "$$2 $$1 $$?"' | tee build/crossed/exits.txt
 	$(PYTHON) bench/crossed_table.py build/crossed > build/crossed/table.md; status=$$?; cat build/crossed/table.md; exit $$status
 
 # output noise at code 128 at every corner, an estimate from .noise on the held code

@@ -12,7 +12,11 @@ print("| Corner | Bench | Figures | Rows missed |")
 print("|---|---|---|---|")
 broken = []
 for log in sorted(folder.glob("*.log")):
-    corner, bench = log.stem.rsplit("_", 1)
+    # logs are named CORNER.BENCH.log, and bench names such as bias_loops hold underscores
+    corner, separator, bench = log.stem.partition(".")
+    if not separator or not bench:
+        broken.append(f"{log.name}: not named CORNER.BENCH.log")
+        continue
     figures, missed, faults = [], [], []
     for line in log.read_text().splitlines():
         if match := row_line.match(line):
