@@ -328,12 +328,11 @@ between 255.7 and 269.9 mV, with a mean of 263.2 mV and a standard deviation of 
 
 The output noise at code 128 is an estimate from ngspice's .noise on the held code, because
 ngspice has no periodic noise analysis. It includes the benches' 10 Mohm reference source
-resistance. At tt it is 1.30 uV per root hertz at 1 kHz and 229 nV per root hertz at 100 kHz,
-and 107 uV rms from 1 Hz to 1 kHz, 151 uV rms to 100 kHz (``make noise`` on 2026-12-20, schematic
-with the array extracted). At 1 kHz the flicker noise of the bias PMOS mirror xpb and of the
-reference unit xref dominates. The other corners give 1.15 to 1.30 uV per root hertz at 1 kHz
-and 133 to 151 uV rms to 100 kHz (same command, ss_cold, ss_cold_low_res and ff_hot). The contributors were read from ngspice's
-noise summary at 1 kHz in a rerun of the tt deck.
+resistance. At tt it is 1.26 uV per root hertz at 1 kHz and 225 nV per root hertz at 100 kHz,
+and 104 uV rms from 1 Hz to 1 kHz, 146 uV rms to 100 kHz (``make noise`` on 2026-12-21 at commit
+e7233b6, schematic with the array and the steering row extracted). The other corners give 1.07
+to 1.40 uV per root hertz at 1 kHz and 125 to 160 uV rms to 100 kHz (same command, ss_cold,
+ss_cold_low_res and ff_hot). The contributors were not read again for this bias generator.
 
 Monte Carlo at the slow cold corner
 -----------------------------------
