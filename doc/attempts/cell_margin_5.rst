@@ -9,12 +9,13 @@ the span. The switch source level and the unit drain level were set again for th
 switch source level now partly from the threshold-difference current, so it no longer rises
 with temperature as fast as before).
 
-Result (``signoff sim signoff/shim.toml linearity --samples 0`` on 2026-12-20, schematic with the
-array extracted and the steering row as its schematic): cell margin 54 to 64 mV at tt, ss_cold
-and ss_cold_low_res, 15.5 mV at ff_hot and -29.8 mV (on switch) at
-ff_hot_low_supply_high_res; at 1.08 V and 105 C -10.4 mV (on switch) on slow devices with rppd
-high and 17 to 24 mV with rppd low. The bias margin is 51.9 mV or more everywhere, the output
-window 63.7 mV or more, and DNL 0.0036 LSB or less at every one of these points.
+Result (``signoff run signoff/shim.toml`` from ``.ci/run`` in a fresh clone of commit e7233b6 on
+2026-12-21, schematic of the bias generator and the amplifier with the array and the steering
+row extracted): cell margin 57.0, 64.4 and 50.9 mV at tt, ss_cold and ss_cold_low_res, 16.7 mV at
+ff_hot and -29.7 mV (on switch) at ff_hot_low_supply_high_res; at 1.08 V and 105 C -10.4 mV (on
+switch) on slow devices with rppd high, 23.6 mV with rppd low and 16.9 mV on fast devices with
+rppd low. The bias margin is 51.9 mV or more everywhere, the output window 63.7 mV or more, and
+DNL 0.0067 LSB or less at every one of these points.
 
 Analysis: with vout at code 255 referred to vss, vref at 105 C is the same at 1.32 V as at
 1.08 V, so ff_hot, which had room from its 1.32 V supply, now gets the stack of the low supply.
