@@ -3,9 +3,7 @@
 import argparse
 import sys
 
-from shim_measure import MeasureError, largest_drop, read_wrdata, report, run_file, switch_overlap
-
-PAIR_COLUMNS = ("sp_{}", "sn_{}", "cell_{}", "vth_out_{}", "vth_dump_{}")
+from shim_measure import largest_drop, read_wrdata, report, run_file, switch_overlap, switch_pairs
 
 
 def compute():
@@ -15,19 +13,10 @@ def compute():
     args = parser.parse_args()
 
     table = read_wrdata(run_file(args.file))
-    names = [name[len("sp_"):] for name in table.names if name.startswith("sp_")]
-    if not names:
-        raise MeasureError(f"{args.file} holds no switch pair")
+    pairs = switch_pairs(table, args.file)
 
     # judge every pair on its own, then all together
-    figures = {}
-    pairs = {}
-    for name in names:
-        missing = [column.format(name) for column in PAIR_COLUMNS if column.format(name) not in table.names]
-        if missing:
-            raise MeasureError(f"{args.file}: pair {name} lacks {' '.join(missing)}")
-        pairs[name] = tuple(table[column.format(name)] for column in PAIR_COLUMNS)
-        figures[f"overlap_{name}_mv"] = switch_overlap({name: pairs[name]}, 0)[0] * 1e3
+    figures = {f"overlap_{name}_mv": switch_overlap({name: pair}, 0)[0] * 1e3 for name, pair in pairs.items()}
     overlap, pair, index = switch_overlap(pairs, 0)
     print(f"smallest overdrive: pair {pair} at {table['time'][index] * 1e9:.2f} ns", file=sys.stderr)
 

@@ -4,9 +4,7 @@ import argparse
 import sys
 
 from shim_measure import (MeasureError, decode_updates, end_point_lsb, find_update, largest_drop, read_wrdata,
-                          report, run_file, switch_overlap, wrong_way_excursion)
-
-PAIR_COLUMNS = ("sp_{}", "sn_{}", "cell_{}", "vth_out_{}", "vth_dump_{}")
+                          report, run_file, switch_overlap, switch_pairs, wrong_way_excursion)
 TIME_TOLERANCE = 1e-15
 
 
@@ -41,8 +39,7 @@ def compute():
     excursion = wrong_way_excursion(vout, before.last_index, updates[carry].last_index, before.settled, 1)
 
     # both switches of a pair below threshold, from the first update on
-    names = [name[len("sp_"):] for name in switching.names if name.startswith("sp_")]
-    pairs = {name: tuple(switching[column.format(name)] for column in PAIR_COLUMNS) for name in names}
+    pairs = switch_pairs(switching, args.file)
     first = next(k for k, t in enumerate(time) if t >= updates[0].time)
     overlap, pair, index = switch_overlap(pairs, first)
     print(f"smallest overdrive: pair {pair} at {time[index] * 1e9:.2f} ns", file=sys.stderr)

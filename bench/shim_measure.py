@@ -288,6 +288,23 @@ def largest_drop(v, first, last):
     return max(v[first] - v[k] for k in range(first, last + 1))
 
 
+PAIR_COLUMNS = ("sp_{}", "sn_{}", "cell_{}", "vth_out_{}", "vth_dump_{}")
+
+
+def switch_pairs(table, source):
+    """Each pair's (gate_out, gate_dump, cell, vth_out, vth_dump) columns, by the pair's name."""
+    names = [name[len("sp_"):] for name in table.names if name.startswith("sp_")]
+    if not names:
+        raise MeasureError(f"{source} holds no switch pair")
+    pairs = {}
+    for name in names:
+        missing = [column.format(name) for column in PAIR_COLUMNS if column.format(name) not in table.names]
+        if missing:
+            raise MeasureError(f"{source}: pair {name} lacks {' '.join(missing)}")
+        pairs[name] = tuple(table[column.format(name)] for column in PAIR_COLUMNS)
+    return pairs
+
+
 def switch_overlap(pairs, first):
     """Smallest, over samples from first on and over every pair, of the larger gate overdrive.
 
