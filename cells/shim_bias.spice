@@ -63,9 +63,10 @@ xpb pptat pptat vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 
 * threshold-difference current
 * A thick-oxide diode against a thin-oxide device: the difference of their gate-source voltages
-* in rppd. Both thresholds move together with the process, so the current is set by a
-* difference that hardly moves, and its copies into a matched rppd give a level that neither
-* the process nor the sheet resistance moves.
+* in rppd. At the kit's corners that move both oxide families alike the two thresholds move
+* together, so the current is set by a difference that hardly moves, and its copies into a
+* matched rppd give a level that the sheet resistance does not move. A skew between the two
+* families, which the kit corners independently, moves the level.
 xph yh pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 xphc hdv vcp yh vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xhd hdv hdv vss vss sg13_hv_nmos w=10u l=1u m=8

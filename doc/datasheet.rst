@@ -16,10 +16,18 @@ sunk from the virtual ground vg of a two-stage Miller amplifier, and its rppd fe
 Rf turns it into vout above the reference level vref. Every cell that is not selected dumps its
 current into vout, so the output stage carries the same current at every code.
 
-Every level inside the IP is referred to vss, so vout rejects the supply by 50 dB or more. vout
-at code 255 is held at about 0.88 V, a level that neither the process nor the rppd sheet
-resistance moves, and vref is that level less a replica of the span, so the output keeps its
-swing at 1.08 V whatever the sheet resistance.
+Every level inside the IP is referred to vss, so with a cascoded reference source like that of
+the supply rejection bench (116 Mohm or more) vout rejects the supply by 50 dB or more.
+A 10 Mohm source, the least that the operating conditions allow, adds the share given under
+Operating conditions and leaves less than 50 dB at tt and at every point run at 105 C (the
+supply rejection bench with that source in place of the cascoded one, run outside CI at commit
+0c82a17 on 2026-12-21, schematic with the array and the steering row extracted). vout at
+code 255 is held at about 0.88 V at every corner of this datasheet, with rppd at either end;
+these corners move the thin- and thick-oxide devices alike. The level is set by a thick-oxide
+against a thin-oxide device, so a skew between the two oxide families, which the kit corners
+independently, moves it. No run of this datasheet skews them, so the size of that shift is not
+given here. vref is the level less a replica of the span, so the output keeps its swing at
+1.08 V whatever the sheet resistance.
 
 Block diagram
 -------------
@@ -319,9 +327,9 @@ the worse of codes 0 and 255, and the update of the last row the worse of 0 to 2
 
 At 1.08 V and 105 C, which the operating range allows but none of these corners combines, the
 same run gives DNL 0.0067 LSB or less, INL 0.0063 LSB or less, an output swing of 63.7 mV or
-more above the output device's saturation, a supply rejection of -50.0 dB or better and 527 mV
-or more of room at the iref pin, on slow devices with rppd at both ends and fast devices with
-rppd low.
+more above the output device's saturation, a supply rejection of -50.0 dB or better (cascoded
+source) and 527 mV or more of room at the iref pin, on slow devices with rppd at both ends and
+fast devices with rppd low.
 
 Over 40 Monte Carlo samples at ss_cold_low_res, with iref from the cascoded source, the span lies
 between 255.7 and 269.9 mV, with a mean of 263.2 mV and a standard deviation of 3.2 mV (same run).

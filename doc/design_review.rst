@@ -314,3 +314,9 @@ Runs are named by their command. Unless a row says otherwise, they are schematic
      - The cell is folded into a thick-oxide diode referred to vss (see the note on the
        threshold-difference cell).
      - ``psrr`` and ``bias_margin`` rows.
+   * - 38
+     - The introductions claimed 50 dB of supply rejection with any allowed source, and a top of
+       the span that no oxide skew moves.
+     - minor
+     - Both claims confined to where they hold.
+     - ``psrr`` with a 10 Mohm source, outside CI.

@@ -14,13 +14,19 @@ from the virtual ground vg of a two-stage Miller amplifier, and its rppd feedbac
 (1.17 kohm at tt) turns it into vout above vref. Every unselected cell dumps into vout, so the
 output stage carries the same current at every code.
 
-The bias generator refers every level to vss, so vout rejects the supply by 50 dB or more. vout
-at code 255 is held at a level of about 0.88 V that neither the process nor the rppd sheet
-resistance moves: twice the difference between the gate-source voltages of a thick-oxide and a
-thin-oxide NMOS, scaled by a ratio of rppd. vref is that level less a replica of the span (15
-unit currents in 17 times Rf), so a high sheet resistance lowers vref instead of lifting vout
-into the output device. The iref pin is held by a loop at a level referred to vss, which leaves
-a cascoded reference source 0.42 V or more below vdd.
+The bias generator refers every level to vss, so with a cascoded reference source like that of
+the supply rejection bench (116 Mohm or more) vout rejects the supply by 50 dB or more.
+A 10 Mohm source, the least that the operating conditions allow, adds a share of its own and
+leaves less than 50 dB at tt and at every point run at 105 C (SHIM datasheet, introduction and
+Operating conditions). vout at code 255 is held at about 0.88 V at every corner of the
+datasheet, with rppd at either end: twice the difference between the gate-source voltages of a
+thick-oxide and a thin-oxide NMOS, scaled by a ratio of rppd. These corners move the thin- and
+thick-oxide devices alike; a skew between the two oxide families, which the kit corners
+independently, moves the level, and no run of this project skews them, so the size of that shift
+is not given. vref is that level less a replica of the span (15 unit currents in 17 times Rf),
+so a high sheet resistance lowers vref instead of lifting vout into the output device. The iref
+pin is held by a loop at a level referred to vss, which leaves a cascoded reference source
+0.42 V or more below vdd.
 
 ```
  clk 1 MHz, code[7:0], rst_n  (from the chip, through their source impedance)
