@@ -6,10 +6,10 @@ level was fed from a source that the supply does not move.
 
 - vref is the top of the span less a replica of the span. The top comes from a current set by
   the difference between the gate-source voltages of a thick-oxide NMOS diode (sg13_hv_nmos)
-  and a thin-oxide NMOS in 27 kohm of rppd. Both thresholds move together with the process, so
-  this difference spreads by about 10 mV over process and temperature at corners that move both
-  oxide families alike, and its copies into a rppd of 17 times Rf give a level that the sheet
-  resistance does not move.
+  and a thin-oxide NMOS in 27 kohm of rppd. At corners that move both oxide families alike the
+  two thresholds move together, so this difference spreads by about 10 mV over process and
+  temperature, and its copies into a rppd of 17 times Rf give a level that the sheet resistance
+  does not move.
   15 unit currents sunk from vref through the same resistor are the span replica.
 - The iref pin is held at vbc by an NMOS pair whose output drives the unit gate through a 1:10
   PMOS mirror into a 20-unit diode, instead of a follower.
